@@ -1,0 +1,41 @@
+# mbark-stage
+
+CONFIG := signoff/mbark_stage.toml
+CORNER ?= tt
+PYTHON ?= python3
+export TMPDIR ?= /tmp
+
+.PHONY: all stage logic test unit signoff bench deps clean
+
+all: stage
+
+# the whole stage converting a sine near Nyquist at typical
+stage: logic
+	signoff sim $(CONFIG) sine --corner $(CORNER)
+
+# decoder synthesised to kit cells, written as a SPICE subcircuit
+logic: build/mcs_decoder.sp
+
+build/mcs_decoder.sp: rtl/mcs_decoder.sv mbark/logic_netlist.py
+	$(PYTHON) -m mbark.logic_netlist
+
+# unit tests, then the whole sign-off run
+test: deps logic unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@echo "Open rows and unbuilt parts (signoff/pending):"
+	@cat signoff/pending
+	signoff run $(CONFIG)
+
+# one bench at one corner: make bench BENCH=loop CORNER=ss_hot
+bench: logic
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+deps:
+	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest
+
+clean:
+	rm -rf build

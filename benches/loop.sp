@@ -1,0 +1,163 @@
+* loop: OTA gain and loop margins of the amplification phase
+
+* The network is the stage in phi2 with code L = 7: cap 8 is the feedback cap, caps 1..7 sit on vcm.
+* The differential loop is broken at the OTA's inputs by Middlebrook's double injection (a series
+* voltage probe and a shunt current at the same point), which keeps the gate loading of the summing
+* nodes. The CMFB loop closes inside the OTA, so its return ratio comes from Blackman's formula at the
+* outputs: T = Zdead/Zclosed - 1, with the loop killed by an AC short on the OTA's net pcm, the gate
+* line of its CMFB current sources.
+
+* supply, references and inputs behind the bench impedances
+vsup vsup 0 {vdd}
+rsup vsup vdd 0.5
+vcms vcms 0 {vcm}
+rcm vcms vcm 25
+vrps vrps 0 {vcm+vref/2}
+rrp vrps vrefp 25
+vrns vrns 0 {vcm-vref/2}
+rrn vrns vrefn 25
+vins vins 0 {vcm}
+rinp vins vinp 50
+rinn vins vinn 50
+
+* phases held in phi2
+vhi his 0 {vdd}
+rhi his hi 50
+vlo los 0 0
+rlo los lo 50
+
+* bias, amplifier, array and switches; side p's summing node drives the OTA's negative input
+xb vbp vbpc vbnc vbn vcmi vdd 0 bias
+xota ginp ginn voutp voutn vcm lo hi hi lo vbp vbpc vbnc vbn vdd 0 ota
+xcap topp topn botp1 botp2 botp3 botp4 botp5 botp6 botp7 botp8
++ botn1 botn2 botn3 botn4 botn5 botn6 botn7 botn8 0 caparray
+xsw vinp vinn topp topn botp1 botp2 botp3 botp4 botp5 botp6 botp7 botp8
++ botn1 botn2 botn3 botn4 botn5 botn6 botn7 botn8 voutp voutn vrefp vrefn vcm vcmi
++ lo hi lo hi hi lo
++ lo lo lo lo lo lo lo hi lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo lo
++ hi hi hi hi hi hi hi lo vdd 0 switches
+
+* next stage: 4 Cu a side through its sampling TG, which is on while this stage amplifies
+xnlpn voutp hi nlp 0 sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+xnlpp voutp lo nlp vdd sg13_lv_pmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+xnlp1 nlp 0 cap_cmim w=9u l=9u
+xnlp2 nlp 0 cap_cmim w=9u l=9u
+xnlp3 nlp 0 cap_cmim w=9u l=9u
+xnlp4 nlp 0 cap_cmim w=9u l=9u
+xnlnn voutn hi nln 0 sg13_lv_nmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+xnlnp voutn lo nln vdd sg13_lv_pmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+xnln1 nln 0 cap_cmim w=9u l=9u
+xnln2 nln 0 cap_cmim w=9u l=9u
+xnln3 nln 0 cap_cmim w=9u l=9u
+xnln4 nln 0 cap_cmim w=9u l=9u
+
+* differential probe: series voltage and shunt current at the OTA's inputs
+vbrkn ginp topn dc 0 ac 0.5
+vbrkp ginn topp dc 0 ac 0.5 180
+iinjn 0 ginp dc 0 ac 0
+iinjp 0 ginn dc 0 ac 0 180
+
+* common-mode probe: current into both outputs, and the kill capacitor (1 aF: out of the loop)
+icmp 0 voutp dc 0 ac 0
+icmn 0 voutn dc 0 ac 0
+ckill xota.pcm 0 1e-18
+
+* stored CMFB charge: after a settled transient Cs holds vcm - vbn, so ctrl = vbn + vocm - vcm;
+* this source reaches ctrl only at DC, through 1 TH, and is clamped to keep the operating point
+* search away from a state with the off switches conducting
+bctl ctldc 0 v = max(0.1, min(0.8, v(vbn) + (v(voutp) + v(voutn))/2 - v(vcm)))
+lctl ctldc xota.ctrl 1e12
+
+* summing nodes: after a settled transient they sit at vcmi, where phi1e left them, less the
+* input offset; a unity DC servo through 1 TH again stands in for the caps' feedback, so that an
+* offset does not rail the outputs of the open-at-DC network
+bsump sdp 0 v = v(vcmi) + max(-0.1, min(0.1, (v(voutp) - v(voutn))/2))
+bsumn sdn 0 v = v(vcmi) - max(-0.1, min(0.1, (v(voutp) - v(voutn))/2))
+lsump sdp topp 1e12
+lsumn sdn topn 1e12
+
+.nodeset v(xota.ctrl)=0.33 v(vbn)=0.32 v(vbp)=0.7 v(voutp)=0.6 v(voutn)=0.6
+.nodeset v(xota.o1p)=0.5 v(xota.o1n)=0.5 v(xota.pcm)=0.7
+
+.control
+* differential, voltage injection
+ac dec 40 100 10g
+let vx = v(ginp) - v(ginn)
+let tv = -(v(topn) - v(topp))/vx
+let aota = (v(voutp) - v(voutn))/vx
+
+* differential, current injection
+alter @vbrkn[acmag] = 0
+alter @vbrkp[acmag] = 0
+alter @iinjn[acmag] = 0.5
+alter @iinjp[acmag] = 0.5
+ac dec 40 100 10g
+let iry = i(vbrkn) - i(vbrkp)
+let ti = iry/(1 - iry)
+let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
+
+* common mode, loop closed and killed
+alter @iinjn[acmag] = 0
+alter @iinjp[acmag] = 0
+alter @icmp[acmag] = 0.5
+alter @icmn[acmag] = 0.5
+ac dec 40 100 10g
+let zclosed = (v(voutp) + v(voutn))/2
+alter ckill = 1
+ac dec 40 100 10g
+let tcm = (v(voutp) + v(voutn))/2/ac3.zclosed - 1
+
+* gains: A0 at 100 Hz; the loop's low-frequency gain is A0 times the feedback factor T/A, taken at
+* 1 MHz where the network is purely capacitive (below a few kHz the AC analysis lets the input pair's
+* gate leakage drain the floating summing nodes, which a 50 ns phase never sees)
+let a0_db = abs(db(ac1.aota[0]))
+let k1m = 160
+let beta = mag(ac2.t[k1m]/ac1.aota[k1m])
+let loop_a0_db = abs(a0_db + db(beta))
+
+* crossover of each loop, and its margin from the phase wrapped to (-180, 180]
+let mdm = mag(ac2.t)
+let pdm = 180/pi*cph(ac2.t)
+let mcm = mag(tcm)
+let pcm = 180/pi*cph(tcm)
+let fr = real(frequency)
+let n = length(fr)
+
+let ugf_mhz = 0
+let pm_deg = 0
+let k = 1
+while k < n
+  if mdm[k] < 1
+    let s = -db(mdm[k-1])/(db(mdm[k]) - db(mdm[k-1]))
+    let ugf_mhz = fr[k-1]*(fr[k]/fr[k-1])^s/1e6
+    let ph = pdm[k-1] + s*(pdm[k] - pdm[k-1])
+    let ph = ph - 360*floor((ph + 180)/360)
+    let pm_deg = 180 + ph
+    break
+  end
+  let k = k + 1
+end
+
+let cm_ugf_mhz = 0
+let cm_pm_deg = 0
+let k = 1
+while k < n
+  if mcm[k] < 1
+    let s = -db(mcm[k-1])/(db(mcm[k]) - db(mcm[k-1]))
+    let cm_ugf_mhz = fr[k-1]*(fr[k]/fr[k-1])^s/1e6
+    let ph = pcm[k-1] + s*(pcm[k] - pcm[k-1])
+    let ph = ph - 360*floor((ph + 180)/360)
+    let cm_pm_deg = 180 + ph
+    break
+  end
+  let k = k + 1
+end
+
+echo "a0_db = $&a0_db"
+echo "loop_a0_db = $&loop_a0_db"
+echo "pm_deg = $&pm_deg"
+echo "ugf_mhz = $&ugf_mhz"
+echo "cm_pm_deg = $&cm_pm_deg"
+echo "cm_ugf_mhz = $&cm_ugf_mhz"
+.endc
+.end

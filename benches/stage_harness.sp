@@ -1,0 +1,120 @@
+* stage_harness: the whole stage with its bench sources, load and per-conversion samples
+* Included by the residue and sine decks, which define the input sources vinp_src and vinn_src
+* and the control parameters nconv (conversions) and nwarm (warm-up conversions).
+* save the nodes the measurement reads
+.save v(vinp) v(vinn) v(vrefp) v(vrefn) v(voutp) v(voutn) v(phi2e) v(xdut.phi1e)
++ v(code0) v(code1) v(code2) v(code3)
++ v(xdut.q1) v(xdut.q2) v(xdut.q3) v(xdut.q4) v(xdut.q5) v(xdut.q6) v(xdut.q7)
++ v(xdut.q8) v(xdut.q9) v(xdut.q10) v(xdut.q11) v(xdut.q12) v(xdut.q13) v(xdut.q14)
++ i(vsup) i(vrefp_s) i(vrefn_s) i(vcm_s)
++ v(xdut.phi2) v(xdut.fb1) v(xdut.fb2) v(xdut.fb3) v(xdut.fb4) v(xdut.fb5) v(xdut.fb6) v(xdut.fb7) v(xdut.fb8)
++ v(xdut.selp1) v(xdut.selp2) v(xdut.selp3) v(xdut.selp4) v(xdut.selp5) v(xdut.selp6) v(xdut.selp7) v(xdut.selp8)
++ v(xdut.seln1) v(xdut.seln2) v(xdut.seln3) v(xdut.seln4) v(xdut.seln5) v(xdut.seln6) v(xdut.seln7) v(xdut.seln8)
++ v(xdut.selcm1) v(xdut.selcm2) v(xdut.selcm3) v(xdut.selcm4) v(xdut.selcm5) v(xdut.selcm6) v(xdut.selcm7) v(xdut.selcm8)
+
+.include $ROOT/circuit/mbark_stage.sp
+.include $ROOT/build/mcs_decoder.sp
+
+.csparam vddc={vdd}
+
+* 1 Tohm from every node to ground: the operating point needs a DC path at the switched-capacitor
+* nodes (CMFB sense, sampled comparator inputs); it leaks 0.3 pA from the summing node, 12 uV in a hold
+.option rshunt=1e12
+
+* reltol 1e-3 instead of the configuration's 1e-4 halves the time of a conversion; on 160 ns of this
+* stage at tt the residue moved by 3 uV and the output common mode by 40 uV
+.option reltol=1e-3
+.csparam fclkc={fclk}
+.csparam vcmc={vcm}
+.csparam vrefc={vref}
+
+* supply and reference through their real impedances
+* the supply net is not called vdd: ngspice reads a net of a parameter's name on the stage's
+* long instance line as that parameter, and leaves the stage unpowered
+vsup vsup_src 0 {vdd}
+rsup vsup_src supply 0.5
+vrefp_s vrefp_src 0 {vcm + vref/2}
+rrefp vrefp_src vrefp 25
+vrefn_s vrefn_src 0 {vcm - vref/2}
+rrefn vrefn_src vrefn 25
+vcm_s vcm_src 0 {vcm}
+rcm vcm_src vcm 25
+
+* clock: 10 MHz, high = sampling phase, 100 ps edges, 50 ohm
+vclk clk_src 0 pulse(0 {vdd} 10n 100p 100p {0.5/fclk - 100p} {1/fclk})
+rclk clk_src clk 50
+
+* reset released before the first clock edge
+vrst rst_src 0 pwl(0 0 4n 0 4.1n {vdd})
+rrst rst_src rst_n 50
+
+* input through 50 ohm a side
+rinp vinp_src vinp 50
+rinn vinn_src vinn 50
+
+* the stage; the calibration engine is idle: trims at code 32 and cal_sel low, tied to the rails
+xdut vinp vinn vrefp vrefn vcm clk rst_n code0 code1 code2 code3 voutp voutn phi2e phi2eb
++ 0 0 0 0 0 supply  0 0 0 0 0 supply  0 0 0 0 0 supply  0 0 0 0 0 supply  0 0 0 0 0 supply  0 0 0 0 0 supply
++ 0 0 0 0 0 supply  0 0 0 0 0 supply  0 0 0 0 0 supply  0 0 0 0 0 supply  0 0 0 0 0 supply  0 0 0 0 0 supply
++ 0 0 0 0 0 supply  0 0 0 0 0 supply
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ supply 0 mbark_stage
+
+* next stage's sampling network: 4 Cu a side, bottom-plate sampled, opened by phi2e
+vcmin_s vcmin_src 0 0.25
+rcmin vcmin_src vcmin 25
+xldp vcmin voutp ldtp ldbp phi2e phi2eb vcm supply 0 next_load
+xldn vcmin voutn ldtn ldbn phi2e phi2eb vcm supply 0 next_load
+
+.subckt next_load vtop vout top bot smp smpb vcm vdd vss
+* top-plate switch opens first, on phi2e: the sampling instant of the next stage
+xmt top smp vtop vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+* bottom plate tracks the residue through a TG while phi2e is high
+xmbn bot smp vout vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xmbp bot smpb vout vdd sg13_lv_pmos w=8u l=0.13u as=2.32p ad=2.32p ps=16.58u pd=16.58u
+* in its own amplifying phase the next stage holds the bottom plates near vcm
+xmcn bot smpb vcm vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xmcp bot smp vcm vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xc1 top bot cap_cmim w=9u l=9u
+xc2 top bot cap_cmim w=9u l=9u
+xc3 top bot cap_cmim w=9u l=9u
+xc4 top bot cap_cmim w=9u l=9u
+.ends next_load
+
+.control
+let tperiod = 1/fclkc
+let tstop = 10e-9 + (nconv + 0.2) * tperiod
+tran 1n $&tstop
+
+* supply and reference power over the judged conversions
+let tfrom = 10e-9 + nwarm * tperiod
+let tto = 10e-9 + nconv * tperiod
+meas tran isup avg i(vsup) from=$&tfrom to=$&tto
+meas tran irefp avg i(vrefp_s) from=$&tfrom to=$&tto
+meas tran irefn avg i(vrefn_s) from=$&tfrom to=$&tto
+meas tran icm avg i(vcm_s) from=$&tfrom to=$&tto
+let psup = -vddc * isup
+let pref = -((vcmc + vrefc/2) * irefp + (vcmc - vrefc/2) * irefn + vcmc * icm)
+let pmw = 1000 * (psup + pref)
+echo "power_mw = $&pmw"
+
+* select activity: any select moving, for the select-to-phi2 margin
+let selmove = abs(deriv(v(xdut.fb1))) + abs(deriv(v(xdut.fb2))) + abs(deriv(v(xdut.fb3))) + abs(deriv(v(xdut.fb4)))
+let selmove = selmove + abs(deriv(v(xdut.fb5))) + abs(deriv(v(xdut.fb6))) + abs(deriv(v(xdut.fb7))) + abs(deriv(v(xdut.fb8)))
+let selmove = selmove + abs(deriv(v(xdut.selp1))) + abs(deriv(v(xdut.selp2))) + abs(deriv(v(xdut.selp3))) + abs(deriv(v(xdut.selp4)))
+let selmove = selmove + abs(deriv(v(xdut.selp5))) + abs(deriv(v(xdut.selp6))) + abs(deriv(v(xdut.selp7))) + abs(deriv(v(xdut.selp8)))
+let selmove = selmove + abs(deriv(v(xdut.seln1))) + abs(deriv(v(xdut.seln2))) + abs(deriv(v(xdut.seln3))) + abs(deriv(v(xdut.seln4)))
+let selmove = selmove + abs(deriv(v(xdut.seln5))) + abs(deriv(v(xdut.seln6))) + abs(deriv(v(xdut.seln7))) + abs(deriv(v(xdut.seln8)))
+let selmove = selmove + abs(deriv(v(xdut.selcm1))) + abs(deriv(v(xdut.selcm2))) + abs(deriv(v(xdut.selcm3))) + abs(deriv(v(xdut.selcm4)))
+let selmove = selmove + abs(deriv(v(xdut.selcm5))) + abs(deriv(v(xdut.selcm6))) + abs(deriv(v(xdut.selcm7))) + abs(deriv(v(xdut.selcm8)))
+
+* waveforms for the per-conversion measurement (mbark.residue)
+set wr_singlescale
+set wr_vecnames
+wrdata stage_wave.txt v(vinp) v(vinn) v(vrefp) v(vrefn) v(voutp) v(voutn) v(phi2e) v(xdut.phi1e)
++ v(code0) v(code1) v(code2) v(code3)
++ v(xdut.q1) v(xdut.q2) v(xdut.q3) v(xdut.q4) v(xdut.q5) v(xdut.q6) v(xdut.q7)
++ v(xdut.q8) v(xdut.q9) v(xdut.q10) v(xdut.q11) v(xdut.q12) v(xdut.q13) v(xdut.q14)
++ v(xdut.phi2) selmove
+echo "stage_wave $&nwarm $&nconv"
+.endc

@@ -1,0 +1,85 @@
+"""Comparator, tap, trim, cal_sel and decoder wiring of the stage top"""
+
+from pathlib import Path
+
+import pytest
+
+from mbark.netlist import NetlistError, subcircuit, tap_index
+
+TOP = Path(__file__).resolve().parents[1] / "circuit" / "mbark_stage.sp"
+SEGMENTS = 32
+VREF = 0.4
+
+
+def wiring_faults(text):
+    """Every miswired comparator pin, tap or decoder input of the top, as text lines"""
+    faults = []
+    ports, instances = subcircuit(text, "mbark_stage")
+    ladder = [n for n, (nodes, model) in instances.items() if model == "ladder"]
+    if len(ladder) != 1:
+        return [f"{len(ladder)} ladders"]
+    lad_nodes = instances[ladder[0]][0]
+    if lad_nodes[:2] != ["vrefp", "vrefn"] or lad_nodes[2:16] != [f"t{j}" for j in range(3, 30, 2)]:
+        faults.append(f"ladder pins {lad_nodes}")
+
+    comparators = {n: nodes for n, (nodes, model) in instances.items() if model == "comparator"}
+    if len(comparators) != 14:
+        faults.append(f"{len(comparators)} comparators")
+    decoder = [nodes for nodes, model in instances.values() if model == "mcs_decoder"]
+    if len(decoder) != 1:
+        return faults + [f"{len(decoder)} decoders"]
+    q_inputs = decoder[0][2:16]
+    for k in range(1, 15):
+        nodes = comparators.get(f"xcmp{k}")
+        if nodes is None:
+            faults.append(f"no comparator xcmp{k}")
+            continue
+        inp, inn, refp, refn, clock, cal = nodes[:6]
+        trims, q = nodes[6:12], nodes[12]
+        # the threshold that the taps give, against (2k - 15) vref / 16
+        threshold = (tap_index(refp) - tap_index(refn)) * VREF / SEGMENTS
+        if abs(threshold - (2 * k - 15) * VREF / 16) > 1e-9:
+            faults.append(f"xcmp{k} trips at {1000 * threshold:.1f} mV")
+        if (inp, inn, clock) != ("vinp", "vinn", "cclk"):
+            faults.append(f"xcmp{k} input or clock {inp} {inn} {clock}")
+        if cal != f"cal{k}" or f"cal{k}" not in ports:
+            faults.append(f"xcmp{k} cal_sel on {cal}")
+        if trims != [f"trim{k}_{b}" for b in range(6)] or not set(trims) <= set(ports):
+            faults.append(f"xcmp{k} trim on {trims}")
+        if q_inputs[k - 1] != q:
+            faults.append(f"decoder input {k} is {q_inputs[k - 1]}, comparator {k} drives {q}")
+    return faults
+
+
+def test_top_is_wired_as_planned():
+    assert wiring_faults(TOP.read_text()) == []
+
+
+def test_swapped_taps_are_caught():
+    text = TOP.read_text().replace("xcmp3 vinp vinn t7 t25", "xcmp3 vinp vinn t25 t7")
+    assert any("xcmp3 trips at" in f for f in wiring_faults(text))
+
+
+def test_swapped_trim_bits_are_caught():
+    text = TOP.read_text()
+    line = next(l for l in text.splitlines() if l.startswith("xcmp5 "))
+    swapped = text.replace(line, line.replace("trim5_0 trim5_1", "trim5_1 trim5_0"))
+    assert any("xcmp5 trim" in f for f in wiring_faults(swapped))
+
+
+def test_crossed_decoder_inputs_are_caught():
+    text = TOP.read_text().replace("xdec clk rst_n q1 q2", "xdec clk rst_n q2 q1")
+    faults = wiring_faults(text)
+    assert any("decoder input 1" in f for f in faults) and any("decoder input 2" in f for f in faults)
+
+
+def test_cal_select_of_another_comparator_is_caught():
+    text = TOP.read_text().replace("cclk cal9 trim9_0", "cclk cal8 trim9_0")
+    assert any("xcmp9 cal_sel" in f for f in wiring_faults(text))
+
+
+def test_garbled_top_fails():
+    with pytest.raises(NetlistError):
+        wiring_faults("* no subcircuit here\n")
+    with pytest.raises(NetlistError):
+        wiring_faults(TOP.read_text().replace("xcmp4 vinp vinn t9", "xcmp4 vinp vinn tap9"))

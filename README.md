@@ -1,0 +1,73 @@
+# mbark-stage
+
+mbark-stage is the first stage of a 10-bit, 10 MS/s pipelined ADC on the IHP SG13G2 open PDK. It
+is a 3.5-bit merged-capacitor-switching (MCS) MDAC with a gain of 8 and one commutated feedback
+capacitor a side, followed by a 14-comparator StrongARM flash whose offsets are trimmed at power-up.
+The stage takes a 0.8 Vpp differential input around 0.6 V, decides a code L = 0..14, and amplifies
+the residue 8 vin - D vref (D = L - 7, vref = 0.4 V) for the next stage. It runs from one supply of
+1.08 to 1.32 V over -40 to 85 C.
+
+The circuit is hand-written SPICE on sg13_lv transistors, cap_cmim and rppd. The select decoder is
+SystemVerilog, synthesised to the kit's standard cells, and simulated as their transistors.
+
+## Block diagram
+
+```
+ vinp,vinn --+--> [switches: input TGs, DAC TGs, feedback TGs] <--> [caparray 2 x 8 Cu] --> [ota + SC CMFB] --> voutp,voutn
+             |              ^ fb/selp/seln/selcm, gated by phi2                                ^ bias, vcmi
+             +--> [comparator x14, trim, cal mux] --q1..q14--> [mcs_decoder] --> code[3:0]
+                      ^ taps t3..t29
+              [ladder: 32 rppd segments, vrefp..vrefn]
+ clk --> [clkgen] --> phi1, phi1e, phi2, phi2e (+ complements), cclk               [bias + start-up] --> ota
+```
+
+| block | file | what it is |
+|---|---|---|
+| ota | `circuit/ota.sp` | two-stage Miller OTA, PMOS-input folded-cascode first stage, switched-capacitor CMFB, first-stage outputs shorted in phi1 |
+| caparray | `circuit/caparray.sp` | 2 x 8 unit MIM capacitors (9 x 9 um, 123 fF) with a dummy ring |
+| switches | `circuit/switches.sp` | top-plate switches on phi1e, input TGs on phi1, per-capacitor DAC and feedback TGs gated by phi2 and the selects, output reset |
+| ladder | `circuit/ladder.sp` | 32 rppd segments between vrefp and vrefn, odd taps t3..t29 |
+| comparator | `circuit/comparator.sp` | StrongARM with signal and reference pairs, 6-bit capacitive trim, cal mux, SR latch |
+| bias | `circuit/bias.sp` | constant-gm bias with start-up, OTA bias voltages, vcmi |
+| clkgen | `circuit/clkgen.sp` | non-overlapping phases, early phi1e and phi2e, comparator clock cclk |
+| mcs_decoder | `rtl/mcs_decoder.sv` | selects from adjacent thermometer bits (the source's switching table), code register |
+| top | `circuit/mbark_stage.sp` | the stage; the decks include it with the decoder netlist `build/mcs_decoder.sp` |
+
+The technique follows Yoo, Jeon and Lee, "A Merged-Capacitor Switching Technique for
+Sampling-Rate and Resolution Improvement of CMOS ADCs" (Journal of the Institute of Electronics
+Engineers of Korea, 2000, in Korean), section IV and its Table 2.
+
+## Results
+
+RESULTS_TABLE
+
+## Running it
+
+The project needs the `signoff` command (the project's sign-off tool, installed on the machine),
+ngspice, Yosys, Icarus Verilog and Python 3 with NumPy and pytest. Only a run that ends in
+`SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that every failure is on the list of open items in
+`signoff/pending`, which the test command prints.
+
+Run the whole stage converting a sine near Nyquist at typical (the main job):
+
+    make stage
+
+Run the unit tests and the whole sign-off run (the test command that CI calls):
+
+    make test
+
+One bench at one corner, while designing:
+
+    make bench BENCH=residue CORNER=ss_hot
+
+## Folders
+
+| folder | holds |
+|---|---|
+| `circuit/` | one SPICE block a file, and the top |
+| `rtl/` | the decoder in SystemVerilog |
+| `benches/` | ngspice decks; the residue and sine decks share `stage_harness.sp` |
+| `mbark/` | Python: residue measurement, trim search, decoder netlist writer |
+| `signoff/` | the sign-off configuration, the locked limits copy and the open items |
+| `tests/` | unit tests, `cases/` written here, `fixtures/` typed from elsewhere, `faults/` planted patches |
+| `docs/` | design failures and the review table |
