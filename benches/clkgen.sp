@@ -18,11 +18,11 @@ rinn vins vinn 50
 * the generator
 xclk clk phi1 phi1b phi1e phi1eb phi2 phi2b phi2e phi2eb cclk vdd 0 clkgen
 
-* switches and array as the load of phi1, phi1b, phi1e and phi2; one select a cap, as in a conversion
+* switches and array as the load of phi1, phi1b, phi1e and phi2; one select a cap, as for code 3
 xsw vinp vinn topp topn botp1 botp2 botp3 botp4 botp5 botp6 botp7 botp8
 + botn1 botn2 botn3 botn4 botn5 botn6 botn7 botn8 vcm vcm vrefp vrefn vcm vcmi
 + phi1 phi1b phi1e phi1eb phi2 phi2b
-+ 0 0 0 vdd 0 0 0 0  0 0 0 0 0 0 0 0  0 0 0 0 vdd vdd vdd 0  vdd vdd vdd 0 0 0 0 0
++ 0 0 0 vdd 0 0 0 0  0 0 0 0 0 0 0 0  0 0 0 0 vdd vdd vdd vdd  vdd vdd vdd 0 0 0 0 0
 + vdd 0 switches
 xcap topp topn botp1 botp2 botp3 botp4 botp5 botp6 botp7 botp8
 + botn1 botn2 botn3 botn4 botn5 botn6 botn7 botn8 0 caparray
@@ -48,6 +48,10 @@ xcwphi2 phi2 0 cparasitic c=60f
 xcwphi2b phi2b 0 cparasitic c=60f
 xcwphi2e phi2e 0 cparasitic c=20f
 xcwphi2eb phi2eb 0 cparasitic c=20f
+
+* clk starts high: give the solver the phase-1 state, which it can miss from zero at ss_cold
+.nodeset v(phi1)={vdd} v(phi1b)=0 v(phi1e)={vdd} v(phi1eb)=0 v(phi2)=0 v(phi2b)={vdd}
+.nodeset v(phi2e)=0 v(phi2eb)={vdd} v(cclk)=0
 
 .tran 1n 215n
 .save v(clk) v(phi1) v(phi1b) v(phi1e) v(phi2) v(phi2b) v(phi2e) v(phi2eb) v(cclk)

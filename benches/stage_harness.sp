@@ -40,8 +40,9 @@ rrefn vrefn_src vrefn 25
 vcm_s vcm_src 0 {vcm}
 rcm vcm_src vcm 25
 
-* clock: 10 MHz, high = sampling phase, 100 ps edges, 50 ohm
-vclk clk_src 0 pulse(0 {vdd} 10n 100p 100p {0.5/fclk - 100p} {1/fclk})
+* clock: 10 MHz, high = sampling phase, 100 ps edges, 50 ohm; it starts high, so at the operating
+* point the top plates are held at vcmi, and its first rise after that is at 10 ns
+vclk clk_src 0 pulse({vdd} 0 60n 100p 100p {0.5/fclk - 100p} {1/fclk})
 rclk clk_src clk 50
 
 * reset released before the first clock edge
@@ -51,6 +52,10 @@ rrst rst_src rst_n 50
 * input through 50 ohm a side
 rinp vinp_src vinp 50
 rinn vinn_src vinn 50
+
+* phase-1 state of the clocks at the operating point
+.nodeset v(xdut.phi1)={vdd} v(xdut.phi1b)=0 v(xdut.phi1e)={vdd} v(xdut.phi1eb)=0 v(xdut.phi2)=0
+.nodeset v(xdut.phi2b)={vdd} v(phi2e)=0 v(phi2eb)={vdd} v(xdut.cclk)=0
 
 * the stage; the calibration engine is idle: trims at code 32 and cal_sel low, tied to the rails
 xdut vinp vinn vrefp vrefn vcm clk rst_n code0 code1 code2 code3 voutp voutn phi2e phi2eb

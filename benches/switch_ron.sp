@@ -17,7 +17,6 @@ vrefn vrefn 0 0.4
 vcm vcm 0 {lev}
 vcmi vcmi 0 0.25
 vin vin 0 {lev}
-vout out 0 {lev}
 
 * phases: phi1 for the input and reset TGs, phi2 for the DAC and feedback TGs
 vphi1 phi1 0 0

@@ -68,6 +68,10 @@ xcw_phi1 phi1 vss cparasitic c=60f
 xcw_phi1e phi1e vss cparasitic c=20f
 xcw_phi2 phi2 vss cparasitic c=60f
 xcw_phi2e phi2e vss cparasitic c=20f
+xcw_phi1b phi1b vss cparasitic c=60f
+xcw_phi1eb phi1eb vss cparasitic c=10f
+xcw_phi2b phi2b vss cparasitic c=30f
+xcw_phi2eb phi2eb vss cparasitic c=20f
 xcw_t3 t3 vss cparasitic c=15f
 xcw_t5 t5 vss cparasitic c=15f
 xcw_t7 t7 vss cparasitic c=15f

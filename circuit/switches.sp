@@ -49,7 +49,7 @@ xp bot enb ref vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 
 * select driver: en = phi2 AND sel, for both sides' TGs of one select
 .subckt switches_drive sel phi2 en enb vdd vss
-* NAND stack 2u: drives the PMOS gates (up to 24u) and the inverter in about 0.15 ns
+* NAND stack 2u: up to 24u of PMOS gates and the inverter; the TGs close 0.2 ns after phi2 at tt, 0.34 ns at ss_cold
 xna enb phi2 mid vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 xnb mid sel vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
 * NAND pull-ups 2u: rising enb turns the PMOS halves off first

@@ -33,11 +33,18 @@ def log(message):
     print(message, file=sys.stderr, flush=True)
 
 
-def yosys_script(rtl, liberty, json_out, verilog_out):
+# Delay target (ps) and the environment abc maps against: each q comes from a small
+# latch, each select drives one driver input and a wire across the array (15 fF).
+DELAY_PS = 200
+CONSTRAINTS = "set_driving_cell sg13g2_inv_1\nset_load 0.015\n"
+
+
+def yosys_script(rtl, liberty, json_out, verilog_out, constraints):
     """Return the synthesis script: generic synth, kit flops, abc, ties, port buffers.
 
     abc maps each module on its own before the flatten, so the level count shares no
-    gate with the selects and loads none of their nets.
+    gate with the selects and loads none of their nets. With a delay target abc also
+    buffers q8, which feeds every select.
     """
     return "\n".join([
         f"read_liberty -lib {liberty}",
@@ -45,7 +52,7 @@ def yosys_script(rtl, liberty, json_out, verilog_out):
         f"hierarchy -check -top {TOP}",
         f"synth -top {TOP}",
         f"dfflibmap -liberty {liberty}",
-        f"abc -liberty {liberty}",
+        f"abc -D {DELAY_PS} -constr {constraints} -liberty {liberty}",
         "flatten",
         "opt_clean -purge",
         "hilomap -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO",
@@ -65,7 +72,9 @@ def run_yosys(rtl=RTL, build=BUILD, liberty=LIBERTY):
     json_out = build / f"{TOP}.json"
     verilog_out = build / f"{TOP}_syn.v"
     script = build / f"{TOP}.ys"
-    script.write_text(yosys_script(rtl, liberty, json_out, verilog_out))
+    constraints = build / f"{TOP}.constr"
+    constraints.write_text(CONSTRAINTS)
+    script.write_text(yosys_script(rtl, liberty, json_out, verilog_out, constraints))
     for path in (json_out, verilog_out):
         path.unlink(missing_ok=True)
     env = dict(os.environ, TMPDIR="/tmp")

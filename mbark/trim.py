@@ -236,6 +236,8 @@ class Bench:
     def write_deck(self, header, netlist):
         vdd = self.vdd
         lines = ["* trim bench: comparators on the ladder", f".include {header}", f".include {netlist}", ""]
+        lines += ["* shunt every node with 1 Tohm: the tail and stack nodes float in reset, and the",
+                  "* operating point at -40 C otherwise fails", ".option rshunt=1e12", ""]
         lines += ["* supply, references, clock", f"vdd vdda 0 {vdd}", "rdd vdda vdd 0.5",
                   "vrp vrpa 0 0.8", "rrp vrpa vrefp 25", "vrn vrna 0 0.4", "rrn vrna vrefn 25",
                   f"vclk clka 0 pulse(0 {vdd} {CLOCK_DELAY} {CLOCK_EDGE} {CLOCK_EDGE} {PERIOD / 2 - CLOCK_EDGE} {PERIOD})",

@@ -2,3 +2,121 @@
 
 Each entry gives the symptom, the cause and the fix. Attempts at a limit that is still missed are
 recorded here too, with the run that showed the figure.
+
+## Stage integration
+
+**Stage unpowered in the whole-stage decks.** Symptom: the clock phases rose only to about 0.4 V and the
+bias never started, while the bench supply read 1.2 V. Cause: the bench's supply net was called `vdd`,
+like the corner parameter `vdd`; on the stage's long instance line ngspice read the net as `{vdd}`, a
+separate floating node, so every block inside the stage sat on an unconnected supply. Fix: the bench
+supply net is called `supply` (`benches/stage_harness.sp`).
+
+**Operating point of the whole stage never converged.** Symptom: gmin stepping ran for over 7 minutes.
+Cause: the floating supply above, and nodes with no DC path (the CMFB sense node, the comparators'
+sampled inputs). Fix: the supply net, and a 1 Tohm shunt on every node in the stage decks
+(`.option rshunt=1e12`), which leaks 12 uV from a summing node in a 50 ns hold.
+
+**Whole-stage transient too slow.** Symptom: 110 to 150 s of CPU a conversion. Cause: the step was
+capped at the deck's tstep of 0.1 ns, and reltol 1e-4 needed 3.6 iterations a step; 90 % of the time is
+device evaluation and factorisation of about 2,500 PSP transistors. Fix: tstep 1 ns, and reltol 1e-3
+in the stage decks only, which halved the time on 160 ns at tt and moved the residue by 3 uV. KLU was
+tried and saved 10 %, so it was left off.
+
+## OTA and bias
+
+**Wide single fingers carried no current.** Symptom: a 60 to 80 um single-finger PMOS carried about 1/60
+of its expected current. Cause: the kit's models fail beyond about 12 um a finger. Fix: fingers of 5 um
+or less, with the same finger width in every mirror.
+
+**Summing nodes drifted in the loop bench.** Symptom: they floated to 0.77 V through gate leakage and
+turned the input pair off. Fix: a DC path to vcmi in the bench.
+
+**False DC solution of the CMFB.** Symptom: ctrl went negative, turned the off switches on and pulled
+vbn negative. Fix: a clamped source and node sets in the loop bench.
+
+**Positive common-mode loop.** Symptom: the input common mode came back through the capacitors and the
+tail's output resistance with a gain above one. Fix: a cascoded tail.
+
+**CM phase margin about 25 deg.** Cause: the output devices' gate-drain capacitance coupled the output
+common mode into the shared bias lines. Fix: isolated gate lines (200 kohm, 1 pF) and a faster pcm node.
+
+**CM offset about 30 mV.** Cause: drain-voltage sensitivity of the CMFB sense transistor. Fix: a cascoded
+sense device, and a third of the load current through the CMFB.
+
+**Gain 76 dB at ss_hot.** Cause: a plain second stage. Fix: a cascoded second stage, 83 dB at least.
+
+**Start-up failed the slow ramp.** Cause: the core current moved 4 % over the top 8 % of the supply.
+Fix: a cascode on the multiplier's wide side.
+
+**Start-up tail of 1.5 us.** Cause: charging the OTA gate lines loaded the core. Fix: a separate
+cascoded vbp output branch.
+
+**Planted start-up fault not caught at first.** Symptom: without its injector the core restarted 1.7 us
+after the fast ramp. Cause: the PMOS gate lagged the ramp. Fix: 1.35 pF from the core's gates to their
+rails, so the core holds its zero state.
+
+## Comparator, trim and ladder
+
+**Kickback compressed the thresholds.** Symptom: conversion-mode offsets of about +-110 mV,
+proportional to the threshold, with SAR codes near 32 and 123 mV left after trim. Cause: at the clock's
+rise the input devices drew channel charge from their gates, more from high taps than low ones, and the
+ladder sagged unevenly. Fix: the four gates are sampled and their switches open at the clock's rise,
+with replica gates on the tap paths.
+
+**Trim jump at the MSB.** Symptom: the 31 to 32 step was 6.8 mV against 2.8 mV elsewhere. Cause: the
+bank drivers were not sized to their bits. Fix: driver widths in proportion to bit weight, and a series
+device for the fixed unit.
+
+**Latch hysteresis.** Symptom: about 15 mV of offset that depended on the preset state of q. Cause: each
+NAND input sat at the top of its stack, so its gate capacitance followed the latch state. Fix: latch
+inputs at the bottom of the stacks.
+
+**Conversion and cal modes disagreed.** Symptom: a gain error of 1.3 % of the threshold between the
+modes, up to +-4 mV after trim. Cause: the samplers' charge injection split by source impedance (50 ohm
+for the signal, a ladder tap in cal mode). Fix: 0.3 um samplers and replica tap gates, 2.4 mV
+peak-to-peak left at nominal.
+
+**Slow and weak at ss_cold.** Symptom: 1.9 ns decisions and +-39 mV of trim range. Cause: the inputs were
+in weak inversion at 1.08 V and -40 C. Fix: a small MIM gate boost driven by the delayed clock, 1.01 ns.
+
+**Trim bench stopped on warnings.** Symptom: mismatch runs ended on "singular matrix" and "pivot not
+found". Cause: the error filter matched warnings too. Fix: errors only.
+
+**Trim bench operating point failed at ss_cold.** Cause: the tail and stack nodes float during reset.
+Fix: `.option rshunt=1e12` in the bench deck.
+
+## Switches, clock generator and decoder
+
+**phi1 lag out of range.** Symptom: 0.42 ns at ff_cold and 0.95 ns at ss_hot against 0.3 to 0.8 ns.
+Cause: the lag was all gate delay, which spreads about 2.3 times over the corners. Fix: part of the lag
+is an rppd and MIM RC of about 0.1 ns, with faster gates in the path: 0.34 to 0.72 ns.
+
+**phi2e rose before phi2.** Symptom: 0.06 to 0.12 ns early. Cause: its own, lighter gate path. Fix:
+phi2e is phi2 AND NOT clk.
+
+**Clock generator operating point failed at ss_cold.** Symptom: gmin and source stepping failed at
+1.08 V and -39 C or below. Cause: convergence with the clock low, which leaves the top plates floating.
+Fix: the benches start with clk high and set node sets for the clock outputs' phase-1 state.
+
+**Clock bench took 5.5 minutes a corner.** Cause: a 10 ps tstep capped the step. Fix: 1 ns, 35 s.
+
+**Level count and selects shared gates.** Cause: read_slang flattens the design, so abc mixed the
+thermometer count with the select logic. Fix: the hierarchy is kept through abc, then flattened.
+
+**q8's fan-out of about 23 slowed the selects.** Fix: an abc delay target with driver and load
+constraints adds buffers; latch to select fell from 0.515 to 0.445 ns at tt and from 0.825 to 0.705 ns
+at ss_cold.
+
+**Selects moved after phi2 rose (DR4).** Symptom: in the first whole-stage run at tt the last select
+moved 0.25 ns after phi2 rose (`residue.select_margin_ns` = -0.25), so the previous code's pattern
+reached the capacitors first. Cause: the comparators' decision through their SR latches and the decoder
+took longer in the stage than the clock generator's delay chain allowed. Fix: four more long-channel
+stages in phi2's delay chain (phi2 now rises 3.0 ns after cclk at tt and 3.5 ns at ss_cold, with a
+settling window of 45 ns or more at every corner).
+
+## Residue
+
+**Residue taken after the next stage's switch kicked it.** Symptom: the settled residue moved by about
+3 mV just as phi2e fell. Cause: the next stage's sampling switches opening feed through to the output;
+the value read at phi2e's 50 % point already held part of that kick, which comes after the next stage's
+sampling instant. Fix: the residue is read where phi2e starts to fall (90 % of vdd).
