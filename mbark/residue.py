@@ -89,15 +89,16 @@ def at(time, value, t):
 
 
 def conversions(wave, vdd, first_edge, period, count):
-    """One record a conversion: sampling instant (phi1e falls), input and vref at the pins there,
-    residue where phi2e starts to fall (the next stage's sampling edge, at 90 % of vdd, before its
-    own switch kicks the output), code register and thermometer."""
+    """One record a conversion: input and vref at the pins where phi1e starts to fall (90 % of vdd),
+    residue where phi2e starts to fall, code register and thermometer. Both are read at the start of
+    their sampling edge: the edge itself kicks the pins (the top-plate switch feeds through the
+    array to the input, the next stage's switch to the output) after the charge is held."""
     time = wave["time"]
     threshold = vdd / 2
     records = []
     for k in range(count):
         start = first_edge + k * period
-        sampling = falling_edges(time, signal(wave, "xdut.phi1e"), threshold, start, start + period)
+        sampling = falling_edges(time, signal(wave, "xdut.phi1e"), TAKEN_LEVEL * vdd, start, start + period)
         if len(sampling) != 1:
             raise MeasurementError(f"conversion {k + 1}: {len(sampling)} phi1e falls in its period")
         t_sample = sampling[0]

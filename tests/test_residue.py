@@ -199,3 +199,19 @@ def test_residue_is_taken_before_the_next_stage_kicks_it():
     figures, judged = measure(wave, 1)
     assert judged[0]["t_residue"] == pytest.approx(edge_start + 0.1e-9, abs=0.06e-9)
     assert figures["error_pct_fs"] < 1e-3
+
+
+def test_input_is_read_before_the_sampling_edge_kicks_it():
+    # phi1e falls over 1 ns; from mid-edge the top-plate switch kicks the input pins by 0.3 mV
+    wave = stage_wave([0.39])
+    time = wave["time"]
+    edge_start = FIRST + 51e-9
+    falling = (time >= edge_start) & (time < edge_start + 1e-9)
+    wave["xdut.phi1e"][falling] = VDD * (1 - (time[falling] - edge_start) / 1e-9)
+    kicked = (time >= edge_start + 0.5e-9) & (time < edge_start + 1.5e-9)
+    wave["vinp"][kicked] += 0.15e-3
+    wave["vinn"][kicked] -= 0.15e-3
+    figures, judged = measure(wave, 1)
+    assert judged[0]["t_sample"] == pytest.approx(edge_start + 0.1e-9, abs=0.06e-9)
+    assert judged[0]["vin"] == pytest.approx(0.39, abs=1e-6)
+    assert figures["error_pct_fs"] < 1e-3

@@ -120,3 +120,11 @@ settling window of 45 ns or more at every corner).
 3 mV just as phi2e fell. Cause: the next stage's sampling switches opening feed through to the output;
 the value read at phi2e's 50 % point already held part of that kick, which comes after the next stage's
 sampling instant. Fix: the residue is read where phi2e starts to fall (90 % of vdd).
+
+**Input read during the sampling edge.** Symptom: the first whole-stage run at tt showed a residue
+error of 0.65 %FS, -2.5 mV at +0.39 V, +2.8 mV at -0.39 V and -1.6 mV at +0.115 V, with the residue
+fully settled. Cause: the measurement read vin at the pins where phi1e crossed 50 %; by then the
+top-plate switch's edge fed through the array to the input pins, which moved by +0.32 mV at 0.39 V
+(8 times that is 2.6 mV at the residue) and settled again within 1 ns. The charge had already been held.
+Fix: vin and vref are read where phi1e starts to fall (90 % of vdd). The same waveforms then give
+0.13 %FS (`mbark.residue` on the run of 6 conversions at tt).
