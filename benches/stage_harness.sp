@@ -103,15 +103,17 @@ let pref = -((vcmc + vrefc/2) * irefp + (vcmc - vrefc/2) * irefn + vcmc * icm)
 let pmw = 1000 * (psup + pref)
 echo "power_mw = $&pmw"
 
-* select activity: any select moving, for the select-to-phi2 margin
-let selmove = abs(deriv(v(xdut.fb1))) + abs(deriv(v(xdut.fb2))) + abs(deriv(v(xdut.fb3))) + abs(deriv(v(xdut.fb4)))
-let selmove = selmove + abs(deriv(v(xdut.fb5))) + abs(deriv(v(xdut.fb6))) + abs(deriv(v(xdut.fb7))) + abs(deriv(v(xdut.fb8)))
-let selmove = selmove + abs(deriv(v(xdut.selp1))) + abs(deriv(v(xdut.selp2))) + abs(deriv(v(xdut.selp3))) + abs(deriv(v(xdut.selp4)))
-let selmove = selmove + abs(deriv(v(xdut.selp5))) + abs(deriv(v(xdut.selp6))) + abs(deriv(v(xdut.selp7))) + abs(deriv(v(xdut.selp8)))
-let selmove = selmove + abs(deriv(v(xdut.seln1))) + abs(deriv(v(xdut.seln2))) + abs(deriv(v(xdut.seln3))) + abs(deriv(v(xdut.seln4)))
-let selmove = selmove + abs(deriv(v(xdut.seln5))) + abs(deriv(v(xdut.seln6))) + abs(deriv(v(xdut.seln7))) + abs(deriv(v(xdut.seln8)))
-let selmove = selmove + abs(deriv(v(xdut.selcm1))) + abs(deriv(v(xdut.selcm2))) + abs(deriv(v(xdut.selcm3))) + abs(deriv(v(xdut.selcm4)))
-let selmove = selmove + abs(deriv(v(xdut.selcm5))) + abs(deriv(v(xdut.selcm6))) + abs(deriv(v(xdut.selcm7))) + abs(deriv(v(xdut.selcm8)))
+* select word: bit k is select k above vdd/2, so phi2's feedthrough onto the select lines,
+* which never crosses mid-rail, is not taken for a select change
+let vth = vddc/2
+let selword = 1 * (v(xdut.fb1) gt vth) + 2 * (v(xdut.fb2) gt vth) + 4 * (v(xdut.fb3) gt vth) + 8 * (v(xdut.fb4) gt vth)
+let selword = selword + 16 * (v(xdut.fb5) gt vth) + 32 * (v(xdut.fb6) gt vth) + 64 * (v(xdut.fb7) gt vth) + 128 * (v(xdut.fb8) gt vth)
+let selword = selword + 256 * (v(xdut.selp1) gt vth) + 512 * (v(xdut.selp2) gt vth) + 1024 * (v(xdut.selp3) gt vth) + 2048 * (v(xdut.selp4) gt vth)
+let selword = selword + 4096 * (v(xdut.selp5) gt vth) + 8192 * (v(xdut.selp6) gt vth) + 16384 * (v(xdut.selp7) gt vth) + 32768 * (v(xdut.selp8) gt vth)
+let selword = selword + 65536 * (v(xdut.seln1) gt vth) + 131072 * (v(xdut.seln2) gt vth) + 262144 * (v(xdut.seln3) gt vth) + 524288 * (v(xdut.seln4) gt vth)
+let selword = selword + 1048576 * (v(xdut.seln5) gt vth) + 2097152 * (v(xdut.seln6) gt vth) + 4194304 * (v(xdut.seln7) gt vth) + 8388608 * (v(xdut.seln8) gt vth)
+let selword = selword + 16777216 * (v(xdut.selcm1) gt vth) + 33554432 * (v(xdut.selcm2) gt vth) + 67108864 * (v(xdut.selcm3) gt vth) + 134217728 * (v(xdut.selcm4) gt vth)
+let selword = selword + 268435456 * (v(xdut.selcm5) gt vth) + 536870912 * (v(xdut.selcm6) gt vth) + 1073741824 * (v(xdut.selcm7) gt vth) + 2147483648 * (v(xdut.selcm8) gt vth)
 
 * waveforms for the per-conversion measurement (mbark.residue)
 set wr_singlescale
@@ -120,6 +122,6 @@ wrdata stage_wave.txt v(vinp) v(vinn) v(vrefp) v(vrefn) v(voutp) v(voutn) v(phi2
 + v(code0) v(code1) v(code2) v(code3)
 + v(xdut.q1) v(xdut.q2) v(xdut.q3) v(xdut.q4) v(xdut.q5) v(xdut.q6) v(xdut.q7)
 + v(xdut.q8) v(xdut.q9) v(xdut.q10) v(xdut.q11) v(xdut.q12) v(xdut.q13) v(xdut.q14)
-+ v(xdut.phi2) selmove
++ v(xdut.phi2) selword
 echo "stage_wave $&nwarm $&nconv"
 .endc

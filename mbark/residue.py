@@ -9,7 +9,6 @@ FULL_SCALE = 0.8
 GAIN = 8
 CODE_DELAY = 5e-9
 NCOMP = 14
-SELECT_SLEW = 1e9
 SELECT_LATE = 5e-9
 TAKEN_LEVEL = 0.9
 
@@ -72,14 +71,17 @@ def rising_edges(time, value, threshold, start, stop):
 
 
 def select_margin(wave, t_sample, t_phi2):
-    """phi2's rise minus the last select movement (any select slewing faster than 1 V/ns)
-    between the sampling instant and 5 ns after phi2 rises; None when no select moved."""
+    """phi2's rise minus the last change of the select word (bit k: select k above vdd/2) between
+    the sampling instant and 5 ns after phi2 rises; None when no select changed."""
     time = wave["time"]
-    window = (time >= t_sample) & (time <= t_phi2 + SELECT_LATE)
-    moving = window & (signal(wave, "selmove") > SELECT_SLEW)
-    if not moving.any():
+    word = signal(wave, "selword")
+    window = np.nonzero((time >= t_sample) & (time <= t_phi2 + SELECT_LATE))[0]
+    if len(window) < 2:
+        raise MeasurementError("no time point between the sampling instant and phi2")
+    changed = window[1:][word[window[1:]] != word[window[:-1]]]
+    if not len(changed):
         return None
-    return t_phi2 - time[np.nonzero(moving)[0][-1]]
+    return t_phi2 - time[changed[-1]]
 
 
 def at(time, value, t):

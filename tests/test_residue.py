@@ -17,7 +17,7 @@ def stage_wave(points, errors=None, swap_outputs=False, rising_value=None, codes
     errors = errors or [0.0] * len(points)
     time = np.arange(0, FIRST + (len(points) + 0.5) * PERIOD, 0.05e-9)
     wave = {name: np.zeros_like(time) for name in
-            ["vinp", "vinn", "voutp", "voutn", "phi2e", "xdut.phi1e", "xdut.phi2", "selmove", "vrefp", "vrefn"]
+            ["vinp", "vinn", "voutp", "voutn", "phi2e", "xdut.phi1e", "xdut.phi2", "selword", "vrefp", "vrefn"]
             + [f"code{b}" for b in range(4)] + [f"xdut.q{j}" for j in range(1, 15)]}
     wave["time"] = time
     wave["vrefp"][:] = 0.6 + VREF / 2
@@ -29,13 +29,13 @@ def stage_wave(points, errors=None, swap_outputs=False, rising_value=None, codes
         wave["xdut.phi1e"][phi1e] = VDD
         wave["phi2e"][phi2e] = VDD
         wave["xdut.phi2"][(time >= start + 54e-9) & (time < start + PERIOD)] = VDD
-        moved = start + (select_at[k] if select_at else 52e-9)
-        wave["selmove"][(time >= moved - 0.1e-9) & (time <= moved)] = 2e10
         hold = (time >= start) & (time < start + PERIOD)
         wave["vinp"][hold] = 0.6 + vin / 2
         wave["vinn"][hold] = 0.6 - vin / 2
         high = sum(vin > (2 * j - 15) * VREF / 16 for j in range(1, 15)) if codes is None else codes[k]
         out = 8 * vin - (high - 7) * VREF + error
+        moved = start + (select_at[k] if select_at else 52e-9)
+        wave["selword"][time >= moved] = high + 1
         amp = (time >= start + 54e-9) & (time < start + PERIOD + 1e-9)
         late = (time >= start + 54e-9 + 20e-9) & (time < start + PERIOD + 1e-9)
         before = rising_value if rising_value is not None else out
@@ -179,11 +179,17 @@ def test_select_moving_after_phi2_gives_a_negative_margin():
     assert figures["select_margin_ns"] == pytest.approx(-2.5, abs=0.06)
 
 
-def test_no_select_movement_fails():
+def test_no_select_change_fails():
     wave = stage_wave([0.1])
-    wave["selmove"][:] = 0
+    wave["selword"][:] = 5
     with pytest.raises(residue.MeasurementError):
         measure(wave, 1)
+
+
+def test_feedthrough_that_does_not_change_the_word_is_not_a_select_change():
+    # the word holds its value through phi2's edge: only the change at 52 ns counts
+    figures, _ = measure(stage_wave([0.1, -0.1], select_at=[52.0e-9, 52.0e-9]), 2)
+    assert figures["select_margin_ns"] == pytest.approx(2.0, abs=0.06)
 
 
 def test_residue_is_taken_before_the_next_stage_kicks_it():

@@ -128,3 +128,10 @@ top-plate switch's edge fed through the array to the input pins, which moved by 
 (8 times that is 2.6 mV at the residue) and settled again within 1 ns. The charge had already been held.
 Fix: vin and vref are read where phi1e starts to fall (90 % of vdd). The same waveforms then give
 0.13 %FS (`mbark.residue` on the run of 6 conversions at tt).
+
+**phi2's feedthrough taken for a select change.** Symptom: the select margin read -0.17 to -0.25 ns
+at tt and ss_hot after phi2's delay had been lengthened. Cause: the margin was taken from the slope of the
+select lines above 1 V/ns; phi2's edge couples onto them through the switch drivers at up to 2 V/ns,
+against 60 V/ns for a real change, and the real changes ended 3 ns before phi2 rose (ss_hot, run with
+6 judged conversions). Fix: the deck writes a select word (bit k: select k above vdd/2) and the margin
+is taken from its last change.
