@@ -5,7 +5,7 @@ CORNER ?= tt
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all stage logic test unit signoff bench deps clean
+.PHONY: all stage logic test unit signoff bench offset-windup deps clean
 
 all: stage
 
@@ -33,6 +33,14 @@ signoff:
 # one bench at one corner: make bench BENCH=loop CORNER=ss_hot
 bench: logic
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# residue with a 4 mV OTA input offset at ss_hot, on a patched copy (a recorded run, not in CI)
+offset-windup: logic
+	rm -rf build/offset_copy && mkdir -p build/offset_copy/build
+	git ls-files --cached --others --exclude-standard | tar -cf - -T - | tar -xf - -C build/offset_copy
+	cp build/mcs_decoder.sp build/offset_copy/build/
+	cd build/offset_copy && patch -p1 < tests/cases/ota_offset_4mv.patch && \
+	  signoff sim signoff/mbark_stage.toml offset_windup --corner ss_hot
 
 deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest

@@ -160,6 +160,17 @@ def summary(records):
     ), judged
 
 
+def offset_spread(judged):
+    """Mean residue error (the output offset that a constant input offset gives) and the largest
+    deviation from it in % of full scale"""
+    if not judged:
+        raise MeasurementError("no conversion to judge")
+    errors = np.array([r["error"] for r in judged])
+    mean = float(errors.mean())
+    return dict(offset_mean_mv=1000 * mean,
+                offset_spread_pct_fs=100 * float(np.max(np.abs(errors - mean))) / FULL_SCALE)
+
+
 def read_layout(log_path):
     # the deck's 'stage_wave NWARM NCONV' line
     if not os.path.isfile(log_path):
@@ -182,8 +193,8 @@ def write_table(path, judged):
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("staircase", "sine"):
-        print("usage: python3 -m mbark.residue staircase|sine", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("staircase", "sine", "offset"):
+        print("usage: python3 -m mbark.residue staircase|sine|offset", file=sys.stderr)
         return 2
     run_dir = os.environ.get("SIGNOFF_DIR", ".")
     try:
@@ -193,6 +204,7 @@ def main(argv):
         wave = read_wave(os.path.join(run_dir, "stage_wave.txt"))
         records = conversions(wave, vdd, first_edge=10e-9, period=period, count=count)
         figures, judged = summary(records[warm:])
+        figures.update(offset_spread(judged))
     except (KeyError, ValueError, MeasurementError) as error:
         print(f"residue: {error}", file=sys.stderr)
         return 1
@@ -204,6 +216,8 @@ def main(argv):
     names = ["bad_conversions", "conversions", "bubbles", "vref_pins_v", "select_margin_ns"]
     if argv[1] == "staircase":
         names = ["error_pct_fs", "worst_vin_mv"] + names
+    if argv[1] == "offset":
+        names = ["offset_mean_mv", "offset_spread_pct_fs"] + names
     for name in names:
         print(f"{name} = {figures[name]:.6g}")
     return 0

@@ -221,3 +221,23 @@ def test_input_is_read_before_the_sampling_edge_kicks_it():
     assert judged[0]["t_sample"] == pytest.approx(edge_start + 0.1e-9, abs=0.06e-9)
     assert judged[0]["vin"] == pytest.approx(0.39, abs=1e-6)
     assert figures["error_pct_fs"] < 1e-3
+
+
+def test_offset_spread_removes_the_constant_error():
+    # -38 mV everywhere and one point 0.8 mV further: a mean of -38.2 mV, 0.6 mV (0.075 %FS) from it
+    _, judged = measure(stage_wave([0.39, -0.39, 0.335, -0.335],
+                                   errors=[-38e-3, -38e-3, -38.8e-3, -38e-3]), 4)
+    figures = residue.offset_spread(judged)
+    assert figures["offset_mean_mv"] == pytest.approx(-38.2, abs=1e-3)
+    assert figures["offset_spread_pct_fs"] == pytest.approx(0.075, rel=1e-3)
+
+
+def test_offset_spread_is_the_same_in_either_order():
+    first = residue.offset_spread(measure(stage_wave([0.2, -0.2], errors=[1e-3, -1e-3]), 2)[1])
+    second = residue.offset_spread(measure(stage_wave([-0.2, 0.2], errors=[-1e-3, 1e-3]), 2)[1])
+    assert first["offset_spread_pct_fs"] == second["offset_spread_pct_fs"] == pytest.approx(0.125, rel=1e-3)
+
+
+def test_offset_spread_of_nothing_fails():
+    with pytest.raises(residue.MeasurementError):
+        residue.offset_spread([])
