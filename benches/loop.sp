@@ -114,6 +114,7 @@ let a0_db = abs(db(ac1.aota[0]))
 let k1m = 160
 let beta = mag(ac2.t[k1m]/ac1.aota[k1m])
 let loop_a0_db = abs(a0_db + db(beta))
+let feedback_db = abs(db(beta))
 
 * crossover of each loop, and its margin from the phase wrapped to (-180, 180]
 let mdm = mag(ac2.t)
@@ -155,6 +156,7 @@ end
 
 echo "a0_db = $&a0_db"
 echo "loop_a0_db = $&loop_a0_db"
+echo "feedback_db = $&feedback_db"
 echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
 echo "cm_pm_deg = $&cm_pm_deg"

@@ -135,3 +135,15 @@ select lines above 1 V/ns; phi2's edge couples onto them through the switch driv
 against 60 V/ns for a real change, and the real changes ended 3 ns before phi2 rose (ss_hot, run with
 6 judged conversions). Fix: the deck writes a select word (bit k: select k above vdd/2) and the margin
 is taken from its last change.
+
+**Staircase stops at ss_cold (open).** Symptom: in the whole sign-off run the residue staircase at
+ss_cold ended at 2.26 us, in conversion 23, with "timestep too small" at the net `supply`, so the
+rows residue_error, function and select_margin have no ss_cold figure. The other three corners
+finished (0.143, 0.113 and 0.122 %FS at tt, ss_hot and ff_cold). Attempt 1: the stage decks run at
+reltol 1e-3 for speed; the kit's MOS models are known to stall at looser tolerances. The next attempts
+are recorded below.
+
+**Trimmed offset above 6 mV at ss_cold (open).** Symptom: 14.4 mV in sample 7 at ss_cold, 2 of the
+32 runs above 6 mV (the trim bench of the whole run; 4.1 mV at tt, 3.9 at ss_hot, 5.9 at ff_cold).
+Cause: at ss_cold the 6-bit trim spans +-48 mV while untrimmed offsets reach 64 mV, so the search
+saturates. The plan's rule for a step spread above 2 (2.3 measured) calls for a seventh bit.
