@@ -140,8 +140,9 @@ is taken from its last change.
 ss_cold ended at 2.26 us, in conversion 23, with "timestep too small" at the net `supply`, so the
 rows residue_error, function and select_margin have no ss_cold figure. The other three corners
 finished (0.143, 0.113 and 0.122 %FS at tt, ss_hot and ff_cold). Attempt 1: the stage decks run at
-reltol 1e-3 for speed; the kit's MOS models are known to stall at looser tolerances. The next attempts
-are recorded below.
+reltol 1e-3 for speed; the kit's MOS models are known to stall at looser tolerances. Two further
+attempts at ss_cold (reltol 1e-4 in the stage decks; a 1 nF decoupling capacitor on the bench supply)
+were started and stopped unfinished for lack of time, so they are not counted as attempts.
 
 **Trimmed offset above 6 mV at ss_cold (open).** Symptom: 14.4 mV in sample 7 at ss_cold, 2 of the
 32 runs above 6 mV (the trim bench of the whole run; 4.1 mV at tt, 3.9 at ss_hot, 5.9 at ff_cold).
