@@ -75,11 +75,12 @@ The project's own rows on the same run:
 | phi2e_lead (`clkgen.phi2e_lead_ns`) | >= 0.2 ns | 0.47 | 0.32 (ff_cold) | met |
 | settling_window (`clkgen.settle_window_ns`) | >= 40 ns | 46.9 | 45.4 (ss_hot) | met |
 | feedback_factor (`loop.feedback_db`, DR5) | 17 to 22 dB | 19.7 | 19.5 (ss_cold) | met (`signoff sim ... loop`, each corner) |
-| select_margin (`residue.select_margin_ns`, DR4) | >= 0.3 ns | see below | ss_cold did not finish | open: ss_cold run |
+| select_margin (`residue.select_margin_ns`, DR4) | >= 0.3 ns | 2.15 | 1.49 (ff_cold); ss_cold did not finish | open: ss_cold run |
 
-The select margin is read from the select word since that run: `make offset-windup` (ss_hot, a
-short alternating staircase) reads 3.08 ns; the earlier slope-based reading took phi2's feedthrough
-onto the select lines for a select change (`docs/failures.md`).
+The select margin is read from the select word (bit k: select k above vdd/2). Its figures come from a
+second whole run on the final code (2.15 ns at tt, 3.04 at ss_hot, 1.49 at ff_cold), which gave the
+same figures as the first for every other residue row. An earlier slope-based reading took phi2's
+feedthrough onto the select lines for a select change (`docs/failures.md`).
 
 The residue is judged against 8 vin - D vref with vin and vref read at the stage's pins where the
 sampling edge starts; vref at the pins reads 0.3975 V at tt, 2.5 mV below the bench's 0.4 V because of
