@@ -5,7 +5,9 @@ CORNER ?= tt
 PYTHON ?= python3
 export TMPDIR ?= /tmp
 
-.PHONY: all stage logic test unit signoff bench offset-windup deps clean
+.PHONY: all stage logic layout test unit signoff bench offset-windup deps clean
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 all: stage
 
@@ -18,6 +20,13 @@ logic: build/mcs_decoder.sp
 
 build/mcs_decoder.sp: rtl/mcs_decoder.sv mbark/logic_netlist.py
 	$(PYTHON) -m mbark.logic_netlist
+
+# drawn core: Magic scripts write build/layout/NAME.gds
+layout: build/layout/ota.gds build/layout/caparray.gds
+
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
 
 # unit tests, then the whole sign-off run
 test: deps logic unit signoff

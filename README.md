@@ -80,7 +80,7 @@ The project's own rows on the same run:
 The select margin is read from the select word (bit k: select k above vdd/2). Its figures come from a
 second whole run on the final code (2.15 ns at tt, 3.04 at ss_hot, 1.49 at ff_cold), which gave the
 same figures as the first for every other residue row. An earlier slope-based reading took phi2's
-feedthrough onto the select lines for a select change (`docs/failures.md`).
+feedthrough onto the select lines for a select change (`doc/failures.md`).
 
 The residue is judged against 8 vin - D vref with vin and vref read at the stage's pins where the
 sampling edge starts; vref at the pins reads 0.3975 V at tt, 2.5 mV below the bench's 0.4 V because of
@@ -121,4 +121,4 @@ One bench at one corner, while designing:
 | `mbark/` | Python: residue measurement, trim search, decoder netlist writer |
 | `signoff/` | the sign-off configuration, the locked limits copy and the open items |
 | `tests/` | unit tests, `cases/` written here, `fixtures/` typed from elsewhere, `faults/` planted patches |
-| `docs/` | design failures and the review table |
+| `doc/` | design failures and the review table |

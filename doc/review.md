@@ -8,7 +8,7 @@ test or run that covers each. "Later" names the part that will bring the test.
 | DR1 reference drop | the ladder's 50 uA through 25 ohm a pin lowers vref at the pins by 2.5 mV, 2.2 %FS at D = +7 if the ideal residue takes 0.4 V | residue bench takes vin and vref at the pins (`mbark/residue.py`, tested in `tests/test_residue.py`) and prints `vref_pins_v` beside `error_pct_fs` | covered: vref at the pins reads 0.3975 V at tt (`signoff run signoff/mbark_stage.toml`, tt) |
 | DR2 trim range and step | a 5-bit trim cannot hold range and step at every corner | 6-bit trim as planned; the trim bench prints the step; the one-comparator sweep at ss_cold and ff_cold is later (with the corners) | 6 bits; trim step 3.1 mV at tt, 1.7 mV at ss_cold, 3.6 mV at ff_cold (trim bench, two samples each); the spread of 2.3 exceeds the plan's 2, so the 7-bit case stands open with the corner sweep |
 | DR3 kickback into the sample | cclk rising while the top-plate switch is on | clkgen bench `cclk_gap_ns` at every corner, row `sampling_before_compare` (min 0.2 ns) | covered: 0.42 ns at tt, 0.64 ss_hot, 0.57 ss_cold, 0.28 ff_cold (`signoff sim ... clkgen`, each corner) |
-| DR4 phi2 before the selects | the previous code's DAC pattern applied first; a staircase of adjacent codes hides it | residue bench `select_margin_ns` (phi2 rise minus the last change of the select word, row `select_margin`, min 0.3 ns) on a staircase that alternates ends, every corner; clkgen bench `phi2_gap_ns` (row `phi2_after_phi1`, min 1 ns) | the first whole-stage run showed -0.25 ns at tt; phi2's delay chain was lengthened and the margin is read from the select word (docs/failures.md): 2.15 ns at tt, 3.04 ss_hot, 1.49 ff_cold (`signoff run signoff/mbark_stage.toml`); the ss_cold staircase does not finish yet (signoff/pending) |
+| DR4 phi2 before the selects | the previous code's DAC pattern applied first; a staircase of adjacent codes hides it | residue bench `select_margin_ns` (phi2 rise minus the last change of the select word, row `select_margin`, min 0.3 ns) on a staircase that alternates ends, every corner; clkgen bench `phi2_gap_ns` (row `phi2_after_phi1`, min 1 ns) | the first whole-stage run showed -0.25 ns at tt; phi2's delay chain was lengthened and the margin is read from the select word (doc/failures.md): 2.15 ns at tt, 3.04 ss_hot, 1.49 ff_cold (`signoff run signoff/mbark_stage.toml`); the ss_cold staircase does not finish yet (signoff/pending) |
 | DR5 a0_db from the loop gain | the loop gain reads A0 beta, about 20 dB low | loop bench prints the OTA's own `a0_db`, the loop's `loop_a0_db` and their difference `feedback_db`, which row `feedback_factor` holds between 17 and 22 dB at every corner | covered: a0_db 86.9 and loop_a0_db 67.2 at tt; feedback_db 19.7 at tt, 19.6 ss_hot, 19.5 ss_cold, 19.9 ff_cold (`signoff sim ... loop`, each corner) |
 | DR6 agree compares different codes | a kickback offset can decide a point differently in the model | later: the agree bench, with the model | later |
 | DR7 TGs at mid-rail at ss_cold | thresholds near 0.45 V at 1.08 V, -40 C | later: the switch check at ss_cold; the residue bench already runs the alternating staircase at ss_cold | later |
