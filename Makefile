@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 all: stage
 
 # the whole stage converting a sine near Nyquist at typical
-stage: logic
+stage: logic layout
 	signoff sim $(CONFIG) sine --corner $(CORNER)
 
 # decoder synthesised to kit cells, written as a SPICE subcircuit
@@ -28,8 +28,15 @@ build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
 
+# layout plots: doc/layout_NAME.png for every drawn block, by KLayout
+PYTHON_EXE ?= python3
+DRAWN := $(patsubst layout/%.tcl,%,$(wildcard layout/*.tcl))
+.PHONY: layout-plots
+layout-plots: $(DRAWN:%=build/layout/%.gds)
+	$(PYTHON_EXE) layout/plot.py $(DRAWN)
+
 # unit tests, then the whole sign-off run
-test: deps logic unit signoff
+test: deps logic layout unit signoff
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -40,7 +47,7 @@ signoff:
 	signoff run $(CONFIG)
 
 # one bench at one corner: make bench BENCH=loop CORNER=ss_hot
-bench: logic
+bench: logic layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # residue with a 4 mV OTA input offset at ss_hot, on a patched copy (a recorded run, not in CI)
@@ -56,3 +63,8 @@ deps:
 
 clean:
 	rm -rf build
+
+# each block's shortest bench at the crossings of the ranges (a recorded run, not in CI)
+.PHONY: crossings
+crossings: logic layout
+	crossings/run.sh

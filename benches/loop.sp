@@ -92,8 +92,8 @@ alter @vbrkp[acmag] = 0
 alter @iinjn[acmag] = 0.5
 alter @iinjp[acmag] = 0.5
 ac dec 40 100 10g
-let iry = i(vbrkn) - i(vbrkp)
-let ti = iry/(1 - iry)
+let current_return = i(vbrkn) - i(vbrkp)
+let ti = current_return/(1 - current_return)
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 
 * common mode, loop closed and killed
@@ -110,17 +110,17 @@ let tcm = (v(voutp) + v(voutn))/2/ac3.zclosed - 1
 * gains: A0 at 100 Hz; the loop's low-frequency gain is A0 times the feedback factor T/A, taken at
 * 1 MHz where the network is purely capacitive (below a few kHz the AC analysis lets the input pair's
 * gate leakage drain the floating summing nodes, which a 50 ns phase never sees)
-let a0_db = abs(db(ac1.aota[0]))
-let k1m = 160
-let beta = mag(ac2.t[k1m]/ac1.aota[k1m])
-let loop_a0_db = abs(a0_db + db(beta))
-let feedback_db = abs(db(beta))
+let a0_db = 20*log10(mag(ac1.aota[0]))
+let index_1mhz = 160
+let beta = mag(ac2.t[index_1mhz]/ac1.aota[index_1mhz])
+let loop_a0_db = a0_db + 20*log10(beta)
+let feedback_db = -20*log10(beta)
 
 * crossover of each loop, and its margin from the phase wrapped to (-180, 180]
-let mdm = mag(ac2.t)
-let pdm = 180/pi*cph(ac2.t)
-let mcm = mag(tcm)
-let pcm = 180/pi*cph(tcm)
+let loop_magnitude = mag(ac2.t)
+let loop_phase = 180/pi*cph(ac2.t)
+let cm_magnitude = mag(tcm)
+let cm_phase = 180/pi*cph(tcm)
 let fr = real(frequency)
 let n = length(fr)
 
@@ -128,10 +128,10 @@ let ugf_mhz = 0
 let pm_deg = 0
 let k = 1
 while k < n
-  if mdm[k] < 1
-    let s = -db(mdm[k-1])/(db(mdm[k]) - db(mdm[k-1]))
+  if loop_magnitude[k] < 1
+    let s = -db(loop_magnitude[k-1])/(db(loop_magnitude[k]) - db(loop_magnitude[k-1]))
     let ugf_mhz = fr[k-1]*(fr[k]/fr[k-1])^s/1e6
-    let ph = pdm[k-1] + s*(pdm[k] - pdm[k-1])
+    let ph = loop_phase[k-1] + s*(loop_phase[k] - loop_phase[k-1])
     let ph = ph - 360*floor((ph + 180)/360)
     let pm_deg = 180 + ph
     break
@@ -143,10 +143,10 @@ let cm_ugf_mhz = 0
 let cm_pm_deg = 0
 let k = 1
 while k < n
-  if mcm[k] < 1
-    let s = -db(mcm[k-1])/(db(mcm[k]) - db(mcm[k-1]))
+  if cm_magnitude[k] < 1
+    let s = -db(cm_magnitude[k-1])/(db(cm_magnitude[k]) - db(cm_magnitude[k-1]))
     let cm_ugf_mhz = fr[k-1]*(fr[k]/fr[k-1])^s/1e6
-    let ph = pcm[k-1] + s*(pcm[k] - pcm[k-1])
+    let ph = cm_phase[k-1] + s*(cm_phase[k] - cm_phase[k-1])
     let ph = ph - 360*floor((ph + 180)/360)
     let cm_pm_deg = 180 + ph
     break

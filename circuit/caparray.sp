@@ -49,25 +49,4 @@ xcd18 vss vss cap_cmim w=9u l=9u
 xcd19 vss vss cap_cmim w=9u l=9u
 xcd20 vss vss cap_cmim w=9u l=9u
 
-* summing-node wiring to the top plates, 8 units a side
-xcwtp topp vss cparasitic c=15f
-xcwtn topn vss cparasitic c=15f
-* bottom-plate parasitic to substrate, about 8 % of Cu (M2-M3 bottom plate over field)
-xcbp1 botp1 vss cparasitic c=10f
-xcbp2 botp2 vss cparasitic c=10f
-xcbp3 botp3 vss cparasitic c=10f
-xcbp4 botp4 vss cparasitic c=10f
-xcbp5 botp5 vss cparasitic c=10f
-xcbp6 botp6 vss cparasitic c=10f
-xcbp7 botp7 vss cparasitic c=10f
-xcbp8 botp8 vss cparasitic c=10f
-xcbn1 botn1 vss cparasitic c=10f
-xcbn2 botn2 vss cparasitic c=10f
-xcbn3 botn3 vss cparasitic c=10f
-xcbn4 botn4 vss cparasitic c=10f
-xcbn5 botn5 vss cparasitic c=10f
-xcbn6 botn6 vss cparasitic c=10f
-xcbn7 botn7 vss cparasitic c=10f
-xcbn8 botn8 vss cparasitic c=10f
-
 .ends caparray

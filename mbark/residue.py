@@ -184,6 +184,30 @@ def read_layout(log_path):
     raise MeasurementError(f"{log_path}: no stage_wave line")
 
 
+def simulator_cost(log_path, simulated):
+    """CPU seconds a simulated conversion, time points and Newton iterations a conversion, from the
+    'rusage all' lines that ngspice writes at the end of the run log."""
+    if simulated < 1:
+        raise MeasurementError("no simulated conversion to share the cost")
+    wanted = {"Total analysis time (seconds)": None, "Transient timepoints": None,
+              "Transient iterations": None, "Rejected timepoints": None}
+    for line in open(log_path):
+        name, _, value = line.partition("=")
+        name = name.strip()
+        if name in wanted:
+            try:
+                wanted[name] = float(value)
+            except ValueError:
+                raise MeasurementError(f"garbled line: {line.strip()}") from None
+    missing = [name for name, value in wanted.items() if value is None]
+    if missing:
+        raise MeasurementError(f"{log_path}: no '{missing[0]}' line (rusage all)")
+    return dict(cpu_s_per_conversion=wanted["Total analysis time (seconds)"] / simulated,
+                points_per_conversion=wanted["Transient timepoints"] / simulated,
+                rejected_per_conversion=wanted["Rejected timepoints"] / simulated,
+                iterations_per_point=wanted["Transient iterations"] / wanted["Transient timepoints"])
+
+
 def write_table(path, judged):
     with open(path, "w") as handle:
         handle.write("index,vin_v,vref_v,code,residue_v,ideal_v,error_mv,bad\n")
@@ -205,7 +229,8 @@ def main(argv):
         records = conversions(wave, vdd, first_edge=10e-9, period=period, count=count)
         figures, judged = summary(records[warm:])
         figures.update(offset_spread(judged))
-    except (KeyError, ValueError, MeasurementError) as error:
+        figures.update(simulator_cost(os.path.join(run_dir, "run.log"), count))
+    except (KeyError, ValueError, OSError, MeasurementError) as error:
         print(f"residue: {error}", file=sys.stderr)
         return 1
     write_table(os.path.join(run_dir, "residue_points.csv"), judged)
@@ -213,7 +238,8 @@ def main(argv):
         print(f"conversion {r['index']}: vin {1000 * r['vin']:+.2f} mV code {r['code']} residue "
               f"{1000 * r['residue']:+.2f} mV error {1000 * r['error']:+.3f} mV{' BAD' if r['bad'] else ''}",
               file=sys.stderr)
-    names = ["bad_conversions", "conversions", "bubbles", "vref_pins_v", "select_margin_ns"]
+    names = ["bad_conversions", "conversions", "bubbles", "vref_pins_v", "select_margin_ns",
+             "cpu_s_per_conversion", "points_per_conversion", "rejected_per_conversion", "iterations_per_point"]
     if argv[1] == "staircase":
         names = ["error_pct_fs", "worst_vin_mv"] + names
     if argv[1] == "offset":

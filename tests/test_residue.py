@@ -241,3 +241,31 @@ def test_offset_spread_is_the_same_in_either_order():
 def test_offset_spread_of_nothing_fails():
     with pytest.raises(residue.MeasurementError):
         residue.offset_spread([])
+
+
+def write_log(tmp_path, lines):
+    path = tmp_path / "run.log"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+RUSAGE = ["Total analysis time (seconds) = 90", "Transient iterations = 4000",
+          "Transient timepoints = 1000", "Rejected timepoints = 200"]
+
+
+def test_cost_shares_the_analysis_time_over_the_conversions(tmp_path):
+    cost = residue.simulator_cost(write_log(tmp_path, ["stage_wave 1 9"] + RUSAGE), 9)
+    assert cost["cpu_s_per_conversion"] == pytest.approx(10.0)
+    assert cost["points_per_conversion"] == pytest.approx(1000 / 9)
+    assert cost["rejected_per_conversion"] == pytest.approx(200 / 9)
+    assert cost["iterations_per_point"] == pytest.approx(4.0)
+
+
+def test_cost_fails_without_its_lines(tmp_path):
+    with pytest.raises(residue.MeasurementError, match="Transient timepoints"):
+        residue.simulator_cost(write_log(tmp_path, [RUSAGE[0], RUSAGE[1], RUSAGE[3]]), 9)
+
+
+def test_cost_fails_on_a_garbled_line(tmp_path):
+    with pytest.raises(residue.MeasurementError, match="garbled"):
+        residue.simulator_cost(write_log(tmp_path, RUSAGE[:1] + ["Transient iterations = many"] + RUSAGE[2:]), 9)
