@@ -41,10 +41,15 @@ test: deps logic layout unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# every configuration in signoff/
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
 signoff:
 	@echo "Open rows and unbuilt parts (signoff/pending):"
 	@cat signoff/pending
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; signoff run $$config || status=1; \
+	done; exit $$status
 
 # one bench at one corner: make bench BENCH=loop CORNER=ss_hot
 bench: logic layout
@@ -57,6 +62,14 @@ offset-windup: logic
 	cp build/mcs_decoder.sp build/offset_copy/build/
 	cd build/offset_copy && patch -p1 < tests/cases/ota_offset_4mv.patch && \
 	  signoff sim signoff/mbark_stage.toml offset_windup --corner ss_hot
+
+# one comparator's trim curve at ss_cold, ss_hot and ff_cold against the plan's bounds, and its plot
+# (a recorded run, not in CI)
+.PHONY: trim-sweep
+trim-sweep:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	signoff sim $(CONFIG) trim_sweep --corner ss_cold,ss_hot,ff_cold -j 3 --out build/trim_sweep
+	$(PYTHON) -m mbark.trim_sweep table build/trim_sweep doc/trim_sweep.png
 
 deps:
 	@$(PYTHON) -c "import numpy, pytest" 2>/dev/null || $(PYTHON) -m pip install --quiet numpy pytest

@@ -1,12 +1,5 @@
 * loop: OTA gain and loop margins of the amplification phase
 
-* The network is the stage in phi2 with code L = 7: cap 8 is the feedback cap, caps 1..7 sit on vcm.
-* The differential loop is broken at the OTA's inputs by Middlebrook's double injection (a series
-* voltage probe and a shunt current at the same point), which keeps the gate loading of the summing
-* nodes. The CMFB loop closes inside the OTA, so its return ratio comes from Blackman's formula at the
-* outputs: T = Zdead/Zclosed - 1, with the loop killed by an AC short on the OTA's net pcm, the gate
-* line of its CMFB current sources.
-
 * supply, references and inputs behind the bench impedances
 vsup vsup 0 {vdd}
 rsup vsup vdd 0.5
@@ -26,7 +19,8 @@ rhi his hi 50
 vlo los 0 0
 rlo los lo 50
 
-* bias, amplifier, array and switches; side p's summing node drives the OTA's negative input
+* the stage in phi2 at code 7: cap 8 feeds back, caps 1..7 sit on vcm; side p's summing node
+* drives the OTA's negative input
 xb vbp vbpc vbnc vbn vcmi vdd 0 bias
 xota ginp ginn voutp voutn vcm lo hi hi lo vbp vbpc vbnc vbn vdd 0 ota
 xcap topp topn botp1 botp2 botp3 botp4 botp5 botp6 botp7 botp8
@@ -51,13 +45,16 @@ xnln2 nln 0 cap_cmim w=9u l=9u
 xnln3 nln 0 cap_cmim w=9u l=9u
 xnln4 nln 0 cap_cmim w=9u l=9u
 
-* differential probe: series voltage and shunt current at the OTA's inputs
+* differential probe: Middlebrook's series voltage and shunt current at the OTA's inputs, which
+* keep the summing nodes' gate load
 vbrkn ginp topn dc 0 ac 0.5
 vbrkp ginn topp dc 0 ac 0.5 180
 iinjn 0 ginp dc 0 ac 0
 iinjp 0 ginn dc 0 ac 0 180
 
-* common-mode probe: current into both outputs, and the kill capacitor (1 aF: out of the loop)
+* common-mode probe: the CMFB loop closes inside the OTA, so its return ratio is Blackman's
+* Zdead/Zclosed - 1 at the outputs, with the loop killed by an AC short on pcm, the gate line of the
+* CMFB current sources (1 aF while the loop is closed)
 icmp 0 voutp dc 0 ac 0
 icmn 0 voutn dc 0 ac 0
 ckill xota.pcm 0 1e-18
@@ -80,13 +77,13 @@ lsumn sdn topn 1e12
 .nodeset v(xota.o1p)=0.5 v(xota.o1n)=0.5 v(xota.pcm)=0.7
 
 .control
-* differential, voltage injection
+* inject voltage, differential
 ac dec 40 100 10g
 let vx = v(ginp) - v(ginn)
 let tv = -(v(topn) - v(topp))/vx
 let aota = (v(voutp) - v(voutn))/vx
 
-* differential, current injection
+* inject current, differential
 alter @vbrkn[acmag] = 0
 alter @vbrkp[acmag] = 0
 alter @iinjn[acmag] = 0.5
@@ -96,7 +93,7 @@ let current_return = i(vbrkn) - i(vbrkp)
 let ti = current_return/(1 - current_return)
 let t = (ac1.tv*ti - 1)/(ac1.tv + ti + 2)
 
-* common mode, loop closed and killed
+* close, then kill, the common-mode loop
 alter @iinjn[acmag] = 0
 alter @iinjp[acmag] = 0
 alter @icmp[acmag] = 0.5
@@ -107,7 +104,7 @@ alter ckill = 1
 ac dec 40 100 10g
 let tcm = (v(voutp) + v(voutn))/2/ac3.zclosed - 1
 
-* gains: A0 at 100 Hz; the loop's low-frequency gain is A0 times the feedback factor T/A, taken at
+* take the gains: A0 at 100 Hz; the loop's low-frequency gain is A0 times the feedback factor T/A, taken at
 * 1 MHz where the network is purely capacitive (below a few kHz the AC analysis lets the input pair's
 * gate leakage drain the floating summing nodes, which a 50 ns phase never sees)
 let a0_db = 20*log10(mag(ac1.aota[0]))
@@ -116,7 +113,7 @@ let beta = mag(ac2.t[index_1mhz]/ac1.aota[index_1mhz])
 let loop_a0_db = a0_db + 20*log10(beta)
 let feedback_db = -20*log10(beta)
 
-* crossover of each loop, and its margin from the phase wrapped to (-180, 180]
+* find each loop's crossover and its margin, the phase wrapped to (-180, 180]
 let loop_magnitude = mag(ac2.t)
 let loop_phase = 180/pi*cph(ac2.t)
 let cm_magnitude = mag(tcm)

@@ -1,6 +1,5 @@
-* stage_harness: the whole stage with its bench sources, load and per-conversion samples
-* Included by the residue and sine decks, which define the input sources vinp_src and vinn_src
-* and the control parameters nconv (conversions) and nwarm (warm-up conversions).
+* stage_harness: the whole stage in its bench
+
 * save the nodes the measurement reads
 .save v(vinp) v(vinn) v(vrefp) v(vrefn) v(voutp) v(voutn) v(phi2e) v(xdut.phi1e)
 + v(code0) v(code1) v(code2) v(code3)
@@ -21,8 +20,8 @@
 * nodes (CMFB sense, sampled comparator inputs); it leaks 0.3 pA from the summing node, 12 uV in a hold
 .option rshunt=1e12
 
-* reltol 1e-3 instead of the configuration's 1e-4 halves the time of a conversion; on 160 ns of this
-* stage at tt the residue moved by 3 uV and the output common mode by 40 uV
+* reltol 1e-3 instead of the configuration's 1e-4 halves the time of a conversion; the residue of
+* the staircase moves by less than 0.01 mV between the two (doc/failures.md)
 .option reltol=1e-3
 .csparam fclkc={fclk}
 .csparam vcmc={vcm}
@@ -53,15 +52,20 @@ rrst rst_src rst_n 50
 rinp vinp_src vinp 50
 rinn vinn_src vinn 50
 
+* stored CMFB charge at time zero: a settled Cs holds vcm - vbn, so ctrl = vbn + vocm - vcm; this
+* source holds ctrl there for the operating point alone (clamped, as in the loop bench) and carries no
+* current once the transient starts
+bpreset 0 xdut.xota.ctrl i = time > 0 ? 0 : 1m * (max(0.1, min(0.8, v(xdut.vbn) + (v(voutp) + v(voutn))/2 - v(vcm))) - v(xdut.xota.ctrl))
+
 * phase-1 state of the clocks at the operating point
 .nodeset v(xdut.phi1)={vdd} v(xdut.phi1b)=0 v(xdut.phi1e)={vdd} v(xdut.phi1eb)=0 v(xdut.phi2)=0
 .nodeset v(xdut.phi2b)={vdd} v(phi2e)=0 v(phi2eb)={vdd} v(xdut.cclk)=0
 
 * the stage; the calibration engine is idle: trims at code 32 and cal_sel low, tied to the rails
 xdut vinp vinn vrefp vrefn vcm clk rst_n code0 code1 code2 code3 voutp voutn phi2e phi2eb
-+ 0 0 0 0 0 supply  0 0 0 0 0 supply  0 0 0 0 0 supply  0 0 0 0 0 supply  0 0 0 0 0 supply  0 0 0 0 0 supply
-+ 0 0 0 0 0 supply  0 0 0 0 0 supply  0 0 0 0 0 supply  0 0 0 0 0 supply  0 0 0 0 0 supply  0 0 0 0 0 supply
-+ 0 0 0 0 0 supply  0 0 0 0 0 supply
++ 0 0 0 0 0 0 supply  0 0 0 0 0 0 supply  0 0 0 0 0 0 supply  0 0 0 0 0 0 supply  0 0 0 0 0 0 supply
++ 0 0 0 0 0 0 supply  0 0 0 0 0 0 supply  0 0 0 0 0 0 supply  0 0 0 0 0 0 supply  0 0 0 0 0 0 supply
++ 0 0 0 0 0 0 supply  0 0 0 0 0 0 supply  0 0 0 0 0 0 supply  0 0 0 0 0 0 supply
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + supply 0 mbark_stage
 
@@ -87,11 +91,14 @@ xc4 top bot cap_cmim w=9u l=9u
 .ends next_load
 
 .control
+* run the record
+* A longer step (5 ns) on the quiet stretches saved a fifth of the time points, but then the first
+* step after the clock's falling edge stopped with "timestep too small" in two of four parts at tt.
 let tperiod = 1/fclkc
 let tstop = 10e-9 + (nconv + 0.2) * tperiod
 tran 1n $&tstop
 
-* supply and reference power over the judged conversions
+* measure supply and reference power over the judged conversions
 let tfrom = 10e-9 + nwarm * tperiod
 let tto = 10e-9 + nconv * tperiod
 meas tran isup avg i(vsup) from=$&tfrom to=$&tto
@@ -103,7 +110,7 @@ let pref = -((vcmc + vrefc/2) * irefp + (vcmc - vrefc/2) * irefn + vcmc * icm)
 let pmw = 1000 * (psup + pref)
 echo "power_mw = $&pmw"
 
-* select word: bit k is select k above vdd/2, so phi2's feedthrough onto the select lines,
+* form the select word: bit k is select k above vdd/2, so phi2's feedthrough onto the select lines,
 * which never crosses mid-rail, is not taken for a select change
 let vth = vddc/2
 let selword = 1 * (v(xdut.fb1) gt vth) + 2 * (v(xdut.fb2) gt vth) + 4 * (v(xdut.fb3) gt vth) + 8 * (v(xdut.fb4) gt vth)
@@ -115,7 +122,7 @@ let selword = selword + 1048576 * (v(xdut.seln5) gt vth) + 2097152 * (v(xdut.sel
 let selword = selword + 16777216 * (v(xdut.selcm1) gt vth) + 33554432 * (v(xdut.selcm2) gt vth) + 67108864 * (v(xdut.selcm3) gt vth) + 134217728 * (v(xdut.selcm4) gt vth)
 let selword = selword + 268435456 * (v(xdut.selcm5) gt vth) + 536870912 * (v(xdut.selcm6) gt vth) + 1073741824 * (v(xdut.selcm7) gt vth) + 2147483648 * (v(xdut.selcm8) gt vth)
 
-* waveforms for the per-conversion measurement (mbark.residue)
+* write the waveforms for mbark.residue, and the simulator's cost
 set wr_singlescale
 set wr_vecnames
 wrdata stage_wave.txt v(vinp) v(vinn) v(vrefp) v(vrefn) v(voutp) v(voutn) v(phi2e) v(xdut.phi1e)
@@ -124,4 +131,5 @@ wrdata stage_wave.txt v(vinp) v(vinn) v(vrefp) v(vrefn) v(voutp) v(voutn) v(phi2
 + v(xdut.q8) v(xdut.q9) v(xdut.q10) v(xdut.q11) v(xdut.q12) v(xdut.q13) v(xdut.q14)
 + v(xdut.phi2) selword
 echo "stage_wave $&nwarm $&nconv"
+rusage all
 .endc

@@ -1,9 +1,6 @@
 * switch: on-resistance of every transmission gate over its signal range
 
-* Each probed gate sees 1 mV across it, so R = 1 mV / I, and every level of its range is an
-* operating point of its own. The array's gates are probed through the switches block; the OTA's
-* CMFB gates are probed in series pairs (output to vcm through rap, ctrl to vbn through rbp) with
-* both phases high, so that only the OTA's ports and ctrl are touched.
+* each probed gate sees 1 mV, so R = 1 mV / I at every level's operating point
 .param lev=0.6 cmfb_lev=0.35 step=1m
 .csparam vddc={vdd}
 
@@ -50,7 +47,8 @@ xsw vin vin topp topn botp1 botp2 botp3 botp4 botp5 botp6 botp7 botp8
 + hi 0 0 0 0 0 0 0  0 hi 0 0 0 0 0 0  0 0 0 0 0 0 0 0  0 0 0 hi 0 0 0 0
 + vdd 0 switches
 
-* OTA with both phases high: rap joins outp to vcm, rbp joins ctrl to vbn
+* OTA with both phases high: rap joins outp to vcm, rbp joins ctrl to vbn, so that its CMFB gates
+* are reached in series pairs through its ports and ctrl alone
 xb obp obpc obnc obn ocmi vdd 0 bias
 voin oin 0 0.25
 vocm ocm 0 0.6
@@ -67,12 +65,12 @@ let reset_kohm = 0
 let dac_kohm = 0
 let cmfb_kohm = 0
 
-* array gates over 0.35 .. 0.85 V
+* sweep the array's gates over 0.35 .. 0.85 V
 foreach level 0.35 0.4 0.45 0.5 0.53 0.55 0.57 0.6 0.62 0.65 0.7 0.75 0.8 0.85
   alterparam lev = $level
   reset
 
-  * phase 1: input gate of cap 1 and the output reset
+  * probe the input gate of cap 1 and the output reset in phase 1
   alter vphi1 dc = $&vddc
   alter vphi1b dc = 0
   alter vphi2 dc = 0
@@ -85,7 +83,7 @@ foreach level 0.35 0.4 0.45 0.5 0.53 0.55 0.57 0.6 0.62 0.65 0.7 0.75 0.8 0.85
     let reset_kohm = max(reset_kohm, r)
   end
 
-  * phase 2: feedback gate on side n, references, common mode
+  * probe the feedback gate on side n, the references and vcm in phase 2
   alter vphi1 dc = 0
   alter vphi1e dc = 0
   alter vphi1b dc = $&vddc
@@ -103,7 +101,7 @@ foreach level 0.35 0.4 0.45 0.5 0.53 0.55 0.57 0.6 0.62 0.65 0.7 0.75 0.8 0.85
   end
 end
 
-* CMFB gates: rap's pair at 0.6 V (the output is reset to vcm in phi1), rbp's pair over the range
+* probe the CMFB gates: rap's pair at 0.6 V (the output is reset to vcm in phi1), rbp's pair over the range
 * of vbn; two series pairs of equal gates share each source, so a gate is 1 mV over the current
 alterparam lev = 0.6
 foreach level 0.25 0.3 0.35 0.4 0.45

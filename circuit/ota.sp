@@ -69,38 +69,30 @@ xcsn ctrl outn cap_cmim w=9u l=9u
 * mcs at the vbn density, 17 uA with ctrl at vbn; its cascode holds its drain where the vbn
 * replica holds its own, so that ctrl rests near vbn
 xmcs csd ctrl vss vss sg13_lv_nmos w=15u l=2u ng=3 as=3.6p ad=3.6p ps=21.44u pd=21.44u
-xmcsc pcm vbnc csd vss sg13_lv_nmos w=22.5u l=1u ng=3 as=5.4p ad=5.4p ps=31.44u pd=31.44u
+xmcsc pcm vbnc csd vss sg13_lv_nmos w=22.5u l=1u ng=5 as=5.4p ad=5.4p ps=31.44u pd=31.44u $ five 4.5 um fingers: at most 5 um a finger
 * diode 2x the CMFB loads; short L keeps the pcm pole well above the CM crossover
 xmpd pcm pcm vdd vdd sg13_lv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.36u pd=10.76u
 
 * CMFB refresh: Cr across Cs in phi1, charged to vcm - vbn in phi2
 xcrp rbp rap cap_cmim w=9u l=9u
 xcrn rbn ran cap_cmim w=9u l=9u
-* minimum TGs: they only move charge on 123 fF a phase
-xs1pn rap phi1 outp vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xs1pp rap phi1b outp vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xs2pn rbp phi1 ctrl vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xs2pp rbp phi1b ctrl vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xs3pn rap phi2 vcm vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xs3pp rap phi2b vcm vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xs4pn rbp phi2 vbn vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xs4pp rbp phi2b vbn vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xs1nn ran phi1 outn vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xs1np ran phi1b outn vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xs2nn rbn phi1 ctrl vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xs2np rbn phi1b ctrl vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xs3nn ran phi2 vcm vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xs3np ran phi2b vcm vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-xs4nn rbn phi2 vbn vss sg13_lv_nmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u
-xs4np rbn phi2b vbn vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
-
-* wire loads
-xwop outp vss cparasitic c=20f
-xwon outn vss cparasitic c=20f
-xwip inp vss cparasitic c=5f
-xwin inn vss cparasitic c=5f
-xw1p o1p vss cparasitic c=5f
-xw1n o1n vss cparasitic c=5f
-xwct ctrl vss cparasitic c=5f
+* TGs to the output and to vcm pass 0.6 V, where both halves are weakest at ss_cold: the PMOS sits
+* in its own well on the fixed side, as the array's mid-rail TGs do
+xs1pn rap phi1 outp vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u $ 3.6 kohm at 0.6 V, ss_cold; two 3 um fingers: at most 5 um a finger
+xs1pp rap phi1b outp outp sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u $ as xs1pn
+xs2pn rbp phi1 ctrl vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u $ ctrl near vbn: 4.2 kohm at 0.45 V, ss_cold
+xs2pp rbp phi1b ctrl vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ keeps it a TG
+xs3pn rap phi2 vcm vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u $ as xs1pn
+xs3pp rap phi2b vcm vcm sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u $ as xs1pn
+xs4pn rbp phi2 vbn vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u $ as xs2pn
+xs4pp rbp phi2b vbn vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ keeps it a TG
+xs1nn ran phi1 outn vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u $ as xs1pn
+xs1np ran phi1b outn outn sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u $ as xs1pn
+xs2nn rbn phi1 ctrl vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u $ as xs2pn
+xs2np rbn phi1b ctrl vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ keeps it a TG
+xs3nn ran phi2 vcm vss sg13_lv_nmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u $ as xs1pn
+xs3np ran phi2b vcm vcm sg13_lv_pmos w=6u l=0.13u ng=2 as=1.74p ad=1.74p ps=12.58u pd=12.58u $ as xs1pn
+xs4nn rbn phi2 vbn vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u $ as xs2pn
+xs4np rbn phi2b vbn vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ keeps it a TG
 
 .ends ota

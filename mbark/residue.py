@@ -8,7 +8,7 @@ import numpy as np
 FULL_SCALE = 0.8
 GAIN = 8
 CODE_DELAY = 5e-9
-NCOMP = 14
+COMPARATORS = 14
 SELECT_LATE = 5e-9
 TAKEN_LEVEL = 0.9
 
@@ -122,9 +122,9 @@ def conversions(wave, vdd, first_edge, period, count):
             level = at(time, signal(wave, f"code{bit}"), t_residue + CODE_DELAY)
             code_valid &= not (0.1 * vdd < level < 0.9 * vdd)
             code += (level > threshold) << bit
-        levels = [at(time, signal(wave, f"xdut.q{j}"), t_residue) > threshold for j in range(1, NCOMP + 1)]
+        levels = [at(time, signal(wave, f"xdut.q{j}"), t_residue) > threshold for j in range(1, COMPARATORS + 1)]
         high = sum(levels)
-        bubble = levels != [True] * high + [False] * (NCOMP - high)
+        bubble = levels != [True] * high + [False] * (COMPARATORS - high)
 
         records.append(dict(index=k + 1, t_sample=t_sample, t_residue=t_residue, vin=vin, vref=vref,
                             residue=residue, select_margin=margin, code=code, code_valid=code_valid, high=high, bubble=bubble))

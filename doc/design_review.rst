@@ -1,0 +1,170 @@
+Design review
+=============
+
+The table below holds every finding of the reviews of mbark-stage: the plan's review before
+any circuit existed (DR1 to DR11), its second reading (R2-1, R2-2), the review of the first
+cut (C1 to C5) and the review of the steps after it (N1 to N5). Each line gives the failing
+case, its severity, the fix or the reason for none, and the test or run that covers it with
+what that run gave. A finding whose part is not built yet says so and stands in
+``signoff/pending``.
+
+Severity is *blocking* where a binding row or the stage's function fails without the fix,
+*major* where a row holds only by luck or cannot be judged, and *minor* otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 8 27 27
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and result
+   * - DR1
+     - The ladder's 50 uA through 25 ohm a pin lowers vref at the pins by 2.5 mV, 2.2 %FS at
+       D = +7 if the ideal residue takes 0.4 V.
+     - blocking
+     - The residue bench takes vin and vref at the stage's pins.
+     - ``mbark/residue.py`` with ``tests/test_residue.py``; the residue bench prints
+       ``vref_pins_v`` beside ``error_pct_fs``: @DR1@
+   * - DR2
+     - A 5-bit trim cannot hold range and step at every corner; the SAR leaves up to one step.
+     - blocking
+     - 7 bits with code 64 for none (the first cut measured a step spread of 2.3), a range of at
+       least +-74 mV at ss_cold and ss_hot, a step of at most 3.2 mV at ff_cold, and a half
+       unit in the bank so the SAR leaves +-step/2.
+     - ``make trim-sweep`` (one comparator's offset against its code at ss_cold, ss_hot and
+       ff_cold): @DR2@
+   * - DR3
+     - cclk rising while the top-plate switch is on lets the comparators' kickback into the
+       sample.
+     - major
+     - cclk is derived from phi1e's fall.
+     - Row ``sampling_before_compare`` (``clkgen.cclk_gap_ns`` >= 0.2 ns) at every corner:
+       @DR3@
+   * - DR4
+     - phi2 rising before the selects applies the previous code's DAC pattern, and a
+       staircase of adjacent codes hides it.
+     - blocking
+     - phi2 rises 1 ns or more after phi1 falls and 0.3 ns or more after the selects; the
+       staircase alternates ends.
+     - Rows ``select_margin`` (``residue.select_margin_ns`` >= 0.3 ns, every corner and part)
+       and ``phi2_after_phi1``: @DR4@
+   * - DR5
+     - a0_db read from the loop gain is about 20 dB low.
+     - major
+     - The loop bench prints the OTA's own gain and the loop gain apart.
+     - Row ``feedback_factor`` (``loop.feedback_db`` between 17 and 22 dB) at every corner:
+       @DR5@
+   * - DR6
+     - The agree bench can compare residues of different codes.
+     - major
+     - The model is given each point's decided code and vref at the pins.
+     - Not built yet: the agree bench comes with the model (``signoff/pending``).
+   * - DR7
+     - Transmission gates barely conduct at mid-rail at ss_cold, 1.08 V.
+     - blocking
+     - PMOS halves in their own well on the fixed side, widths for the plan's bounds; the
+       OTA's CMFB gates to the output and to vcm were widened from minimum (75 kohm at 0.6 V,
+       ss_cold) to 6 um.
+     - Rows ``input_switch_ron`` (<= 2 kohm), ``dac_switch_ron``, ``feedback_switch_ron``,
+       ``reset_switch_ron`` and ``cmfb_switch_ron`` (<= 5 kohm), switch bench at every corner:
+       @DR7@
+   * - DR8
+     - The start-up row passes when the bias never starts.
+     - blocking
+     - The row judges against a separate operating point, with both ramps and the start-up
+       branch off.
+     - Row ``startup`` and the planted fault ``tests/faults/startup_open.patch``, which the
+       sign-off must catch: @DR8@
+   * - DR9
+     - The calibration engine never meets the transistor comparators, so a trim sign slip or
+       a miswired top hides.
+     - blocking
+     - ``tests/test_top_wiring.py`` checks the top's comparator taps, trim bits and cal
+       selects; the engine's bench with the measured trim sign and the recorded calibration
+       run come with the engine.
+     - ``tests/test_top_wiring.py`` passes on the top and fails on miswired copies; the rest
+       is not built yet (``signoff/pending``).
+   * - DR10
+     - The common-mode loop's margin was not budgeted.
+     - blocking
+     - The CMFB injects through a third of the PMOS load, about 0.1 of gm1.
+     - Row ``cmfb_pm`` (``loop.cm_pm_deg`` >= 45 deg) at every corner: @DR10@
+   * - DR11
+     - CI time rests on the whole-stage transient.
+     - major
+     - Selects from adjacent thermometer bits, preset start, one warm-up a part.
+     - See C3 and N1.
+   * - R2-1
+     - The Miller capacitors keep the last residue and integrate the OTA's offset in phi1.
+     - major
+     - The OTA shorts its first-stage outputs in phi1.
+     - ``make offset-windup`` (ss_hot, with ``tests/cases/ota_offset_4mv.patch`` on a copy):
+       a constant -38.4 mV with 0.113 %FS about it and no bad conversion (first cut).
+   * - R2-2
+     - The next stage may sample after phi2 has opened the feedback.
+     - major
+     - clkgen exports phi2e, which falls before phi2; the residue is read where phi2e starts
+       to fall.
+     - Row ``phi2e_lead`` (>= 0.2 ns) at every corner: @R22@
+   * - C1
+     - The residue staircase stops at ss_cold with "timestep too small" at the net supply.
+     - blocking
+     - @C1FIX@
+     - Rows ``residue_error``, ``function`` and ``select_margin`` at ss_cold, every part:
+       @C1@
+   * - C2
+     - The 6-bit trim spans +-48 mV at ss_cold against untrimmed offsets of 64 mV: 14.4 mV in 2
+       of 32 runs.
+     - blocking
+     - The 7-bit trim of DR2.
+     - Rows ``comp_offset_trimmed`` and ``comp_offset_untrimmed``, 8 samples at each of the
+       four corners: @C2@
+   * - C3
+     - CI takes 205 CPU-minutes with ss_cold unfinished; a conversion costs 43 s of CPU at tt
+       and 72 s at ss_cold.
+     - blocking
+     - The whole-stage records run in parts side by side, each with one warm-up conversion
+       from a preset state; @C3FIX@
+     - Each whole-stage run prints ``cpu_s_per_conversion``; the whole CI's time is in the
+       README: @C3@
+   * - C4
+     - ``loop.a0_db`` was printed through abs(), so a gain below 0 dB would pass the 76 dB row.
+     - major
+     - The loop bench prints the signed gain, 20 log10 of the magnitude.
+     - @C4@
+   * - C5
+     - The SC CMFB has no DC state: at time zero the outputs sat at 0.735 V and the output
+       common mode needed about seven conversions to settle.
+     - major
+     - The stage decks preset ctrl to the bias block's vbn at time zero (``.ic``), which is
+       the stored charge of a settled CMFB.
+     - @C5@
+   * - N1
+     - At 43 to 72 s a conversion the CPU budget cannot close.
+     - blocking
+     - The plan's CPU table: 25 s a conversion at the slowest corner, one warm-up a part,
+       trim runs of a minute.
+     - See C3: @N1@
+   * - N2
+     - The plan's first trim bounds allow a trim that misses 6 mV.
+     - blocking
+     - Range of +-74 mV at ss_cold and ss_hot, step of 3.2 mV at ff_cold, half unit.
+     - See DR2 and C2; the mode difference is printed as ``trim.mode_difference_mv``: @N2@
+   * - N3
+     - The model without the stage's static errors cannot meet the agreement row.
+     - blocking
+     - The model carries an offset and a gain error for each sign of D.
+     - Not built yet: comes with the model (``signoff/pending``).
+   * - N4
+     - The flow's bound from the comparators to the selects is already missed.
+     - major
+     - Bound at 1.5 ns; the decks simulate the decoder netlist that the flow times.
+     - Not built yet: comes with the flow (``signoff/pending``).
+   * - N5
+     - A layout fault can be caught by a missing node rather than by its figure.
+     - major
+     - Every net that a bench touches is labelled on metal in the OTA's top cell; the fault
+       is accepted only where its run prints a figure outside the limit.
+     - @N5@

@@ -136,15 +136,74 @@ against 60 V/ns for a real change, and the real changes ended 3 ns before phi2 r
 6 judged conversions). Fix: the deck writes a select word (bit k: select k above vdd/2) and the margin
 is taken from its last change.
 
-**Staircase stops at ss_cold (open).** Symptom: in the whole sign-off run the residue staircase at
-ss_cold ended at 2.26 us, in conversion 23, with "timestep too small" at the net `supply`, so the
-rows residue_error, function and select_margin have no ss_cold figure. The other three corners
-finished (0.143, 0.113 and 0.122 %FS at tt, ss_hot and ff_cold). Attempt 1: the stage decks run at
-reltol 1e-3 for speed; the kit's MOS models are known to stall at looser tolerances. Two further
-attempts at ss_cold (reltol 1e-4 in the stage decks; a 1 nF decoupling capacitor on the bench supply)
-were started and stopped unfinished for lack of time, so they are not counted as attempts.
+**Staircase stops at a clock edge (C1).** Symptom: in the first cut's whole sign-off run the
+residue staircase at ss_cold ended at 2.26 us, in conversion 23, with "timestep too small" at the net
+`supply`, so the rows residue_error, function and select_margin had no ss_cold figure. The same stop
+was then found at tt and at ss_cold in shorter runs, always at 160 ns or 2.26 us. Both are the start of
+a falling edge of the bench clock, a breakpoint of its source, and the stop came on the first step
+after it, in conversions whose input jumps from one end of the range to the other, so that most
+comparators flip. ngspice names the first node that fails its convergence test, and `supply` is the
+first node in its list whose voltage no source sets, so the name marks where the Newton iterations
+broke down everywhere rather than a fault of the supply itself. The attempts, each on the runs named:
+1. Supply decoupling in the stage (4 x 2.4 pF MIM, `circuit/mbark_stage.sp`), with reltol 1e-3 and a
+   5 ns largest step: a run of 3 conversions at tt still stopped at 160 ns, and the same run without
+   the decoupling passed. The decoupling stays, because the stage needs it, but it is not the fix.
+2. reltol 1e-4, the configuration's: 2.2 times the time points and iterations at tt (9,515
+   iterations and 2,615 time points on 3 conversions against 4,469 and 1,147), and with a 5 ns largest
+   step it stopped at 160 ns at tt as well. The tolerance is not what this corner needs.
+3. No node shunt (`rshunt`): the run of attempt 1 then passed, but at ss_cold the operating point
+   failed (gmin and source stepping), so the shunt stays.
+4. The same stop came with KLU and with the default solver at exactly the same iteration counts, and
+   with trapezoidal integration (ss_cold, part 4), so neither round-off nor the integration method
+   is the cause. With the largest step at 1 ns (the output step) the step before each clock edge is short
+   and the case of attempt 1 passed: @C1_ATTEMPT4@
 
 **Trimmed offset above 6 mV at ss_cold (open).** Symptom: 14.4 mV in sample 7 at ss_cold, 2 of the
 32 runs above 6 mV (the trim bench of the whole run; 4.1 mV at tt, 3.9 at ss_hot, 5.9 at ff_cold).
 Cause: at ss_cold the 6-bit trim spans +-48 mV while untrimmed offsets reach 64 mV, so the search
 saturates. The plan's rule for a step spread above 2 (2.3 measured) calls for a seventh bit.
+
+## Drawn core
+
+**Capacitor array's ratio error near its budget.** Symptom: the first draw gave 0.31 mV of residue
+error from the extracted array against its 0.4 mV share (`caparray_ratio` bench, tt). Cause: each unit's
+extra top-to-own-bottom capacitance ranged from 0.756 to 0.969 fF, because each summing-node strap
+crossing a bottom plate's edge adds about 0.07 fF to that unit alone and units had one to three
+crossings, a same-side neighbour's top plate adds about 0.075 fF at 0.6 um, and one TM1 island ended
+0.9 um from a bottom plate. Fix: exactly three strap crossings a unit, 2 um between plates, a 22.6 um
+channel for the spines, a second channel so every unit has one neighbour of each side, and an M5 floor
+on vss under the channels. The error fell through 0.21, 0.14 and 0.087 to 0.056 mV.
+
+**LVS refused the array's estimated wire loads.** Cause: the ideal cparasitic elements have no
+layout. Fix: a drawn block drops its estimated loads from the schematic.
+
+**Magic extracts a device a finger.** Symptom: the OTA came out as 322 PSP devices for its 41
+transistors, which would multiply the whole stage's device evaluations. Fix: `make layout` also writes
+`build/layout/ota.spice` with each transistor's fingers merged into one line (`ext2spice -d` keeps each
+finger's junction share), which the stage's configuration uses through `extracted`. The OTA's own
+configuration simulates signoff's extraction, so that its planted layout fault fails the gain row.
+
+**rppd without EXTBlock.** Cause: Magic's GDS has no EXTBlock over rppd. Fix: a `MASKHINTS_EXTBLOCK`
+property on the resistor cell.
+
+**Loop bench's operating point stopped at ss_cold on the extracted OTA.** Symptom: "singular matrix" and
+8 minutes a failing run. Cause: capacitance-only nodes (the rppd bodies) tied to ground through 1e15
+ohm. Fix: the merged extraction ties them through 1 Gohm, with unchanged figures.
+
+**Metal2 too close to the gate bar (M2.b).** Cause: the generator's full-length source and drain vias.
+Fix: gates contacted on top only and vias at 80 % of the finger.
+
+**Extraction of the hierarchical cells dropped every rppd.** Fix: the flattened cell is extracted.
+
+**Gate rails misplaced.** Cause: Tcl's integer division (5/2 = 2). Fix: floating-point values.
+
+**Phase margin lost to the o1p and o1n wires.** Symptom: the extracted loop bench gave about 6 deg
+less than the schematic. Fix: the first-stage short transistors moved into the cascode rows and the
+zero resistors beside their capacitors, which brought o1p from 52 to 38 fF.
+
+**CMFB switches of 75 kohm at ss_cold (DR7).** Symptom: the minimum TGs (0.5 and 1 um) of the CMFB
+refresh read 75 kohm at 0.6 V and 275 kohm at 0.55 V at ss_cold, against 5 kohm. Cause: both halves
+are weakest at mid-rail at 1.08 V and -40 C, and the PMOS bulk sat on vdd. Fix: 6 um halves with the
+PMOS in its own well on the fixed side for the gates to the output and to vcm (3.6 kohm), and 3 um
+NMOS for the gates to ctrl and vbn (4.2 kohm at 0.45 V).
+
