@@ -40,7 +40,36 @@ Engineers of Korea, 2000, in Korean), section IV and its Table 2.
 
 ## Start-up and operation
 
-@OPERATION@
+After power-up the bias block starts itself (within 2 us at every corner, the `startup` row), and
+the OTA's switched-capacitor CMFB then settles over the first conversions: from a cold start its
+output common mode took about seven conversions to come within 5 mV of 0.6 V (first cut, one run of 7
+conversions at tt). Give the stage at least that many clocks before you use its residue. The decks
+preset the CMFB's stored charge at start-up instead (`bpreset` in `benches/stage_harness.sp`), so
+every record needs one warm-up conversion.
+
+Each period of the 10 MHz clock has two phases. While clk is high (phi1) the array samples the input
+and the OTA's outputs are reset to vcm. At clk's fall the top-plate switches open first (phi1e, the
+sampling instant), the comparators decide on cclk, the decoder sets the selects, and phi2 then
+connects each capacitor to its reference or to the output for the rest of the period. The next stage
+samples the residue on phi2e, which falls before phi2 opens the feedback. The code register takes the
+code at clk's rise.
+
+| pin | direction | what it is |
+|---|---|---|
+| vinp, vinn | in | differential input, 0.8 Vpp full scale around vcm, behind a 50 ohm source |
+| vrefp, vrefn | in | references, 0.8 V and 0.4 V (vref = 0.4 V) |
+| vcm | in | common mode, 0.6 V |
+| clk | in | 10 MHz clock, high for sampling |
+| rst_n | in | reset of the code register, active low |
+| trimK_0 .. trimK_6 | in | trim code of comparator K (64 for none), from the calibration engine |
+| calK | in | ties comparator K's inputs to its own taps for the trim search |
+| code0 .. code3 | out | the stage code L = 0..14, registered at clk's rise |
+| voutp, voutn | out | residue 8 vin - (L - 7) vref |
+| phi2e, phi2eb | out | the next stage's sampling clock and its complement |
+| vdd, vss | supply | 1.08 to 1.32 V |
+
+The calibration engine that drives the trims is not built yet (`signoff/pending`): the conversion
+decks tie every trim to code 64 and every cal pin low.
 
 ## Results
 

@@ -20,7 +20,8 @@ sampled inputs). Fix: the supply net, and a 1 Tohm shunt on every node in the st
 capped at the deck's tstep of 0.1 ns, and reltol 1e-4 needed 3.6 iterations a step; 90 % of the time is
 device evaluation and factorisation of about 2,500 PSP transistors. Fix: tstep 1 ns, and reltol 1e-3
 in the stage decks only, which halved the time on 160 ns at tt and moved the residue by 3 uV. KLU was
-tried and saved 10 %, so it was left off.
+tried and saved 10 %, so it was left off. The looser tolerance was later undone (the staircase's stop
+at a clock edge, below).
 
 ## OTA and bias
 
@@ -150,13 +151,24 @@ broke down everywhere rather than a fault of the supply itself. The attempts, ea
    the decoupling passed. The decoupling stays, because the stage needs it, but it is not the fix.
 2. reltol 1e-4, the configuration's: 2.2 times the time points and iterations at tt (9,515
    iterations and 2,615 time points on 3 conversions against 4,469 and 1,147), and with a 5 ns largest
-   step it stopped at 160 ns at tt as well. The tolerance is not what this corner needs.
+   step it stopped at 160 ns at tt as well, so the tolerance alone did not cure it then.
 3. No node shunt (`rshunt`): the run of attempt 1 then passed, but at ss_cold the operating point
    failed (gmin and source stepping), so the shunt stays.
 4. The same stop came with KLU and with the default solver at exactly the same iteration counts, and
    with trapezoidal integration (ss_cold, part 4), so neither round-off nor the integration method
-   is the cause. With the largest step at 1 ns (the output step) the step before each clock edge is short
-   and the case of attempt 1 passed: @C1_ATTEMPT4@
+   is the cause. With the largest step at 1 ns the case of attempt 1 passed, and so did all four tt
+   parts with the first cut's comparator; but with the 7-bit comparator the stop came back 1.55 ns
+   after the clock's fall (part 4 at tt with KLU, part 4 at ss_cold without), where comparator 13
+   regenerates from 10 mV.
+5. reltol 1e-4, the configuration's, with the 7-bit comparator: part 4 at tt, which stopped at
+   1e-3, finished with either solver, and its residue moved by up to 0.31 mV against the run at 1e-3
+   (-0.970 mV against -0.660 mV at +285 mV, and -0.277 against -0.122 mV at +85 mV), while the two
+   solvers agreed within 1 uV. So reltol 1e-3 was neither safe nor accurate enough: the stage decks
+   now run at the configuration's 1e-4. @C1_FULL@
+6. KLU at 1e-4 took 28 % less time than the default solver (73 s against 101 s a conversion, part 4
+   at tt, the two runs side by side on a loaded machine), but with KLU the operating point failed at
+   ss_cold in one part of four (part 3 at 1e-3, "singular matrix" at ladder taps), where the default
+   solver's converged in every part, so KLU stays off.
 
 **Trimmed offset above 6 mV at ss_cold (open).** Symptom: 14.4 mV in sample 7 at ss_cold, 2 of the
 32 runs above 6 mV (the trim bench of the whole run; 4.1 mV at tt, 3.9 at ss_hot, 5.9 at ff_cold).
