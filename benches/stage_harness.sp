@@ -19,10 +19,6 @@
 * 1 Tohm from every node to ground: the operating point needs a DC path at the switched-capacitor
 * nodes (CMFB sense, sampled comparator inputs); it leaks 0.3 pA from the summing node, 12 uV in a hold
 .option rshunt=1e12
-
-* reltol 1e-3 instead of the configuration's 1e-4 halves the time of a conversion; the residue of
-* the staircase moves by less than 0.01 mV between the two (doc/failures.md)
-.option reltol=1e-3
 .csparam fclkc={fclk}
 .csparam vcmc={vcm}
 .csparam vrefc={vref}
@@ -52,10 +48,17 @@ rrst rst_src rst_n 50
 rinp vinp_src vinp 50
 rinn vinn_src vinn 50
 
-* stored CMFB charge at time zero: a settled Cs holds vcm - vbn, so ctrl = vbn + vocm - vcm; this
-* source holds ctrl there for the operating point alone (clamped, as in the loop bench) and carries no
-* current once the transient starts
-bpreset 0 xdut.xota.ctrl i = time > 0 ? 0 : 1m * (max(0.1, min(0.8, v(xdut.vbn) + (v(voutp) + v(voutn))/2 - v(vcm))) - v(xdut.xota.ctrl))
+* stored CMFB charge at start-up: a settled Cs holds vcm - vbn, so ctrl = vbn + vocm - vcm. This
+* source pulls ctrl there over the first 10 ns of the first phi1 and then lets go (a ramp from 5 to
+* 10 ns), clamped as in the loop bench. It carries nothing in the operating point, which has no
+* solution with the CMFB loop closed at ss_cold, nor after 10 ns.
+bpreset 0 xdut.xota.ctrl i = 1e-3 * max(0, min(1, min(time/1e-9, (10e-9 - time)/5e-9)))
++ * (max(0.1, min(0.8, v(xdut.vbn) + (v(voutp) + v(voutn))/2 - v(vcm))) - v(xdut.xota.ctrl))
+
+* ladder taps at the operating point: at ss_cold the operating point fails without them
+.nodeset v(xdut.t3)=0.4375 v(xdut.t5)=0.4625 v(xdut.t7)=0.4875 v(xdut.t9)=0.5125 v(xdut.t11)=0.5375
+.nodeset v(xdut.t13)=0.5625 v(xdut.t15)=0.5875 v(xdut.t17)=0.6125 v(xdut.t19)=0.6375 v(xdut.t21)=0.6625
+.nodeset v(xdut.t23)=0.6875 v(xdut.t25)=0.7125 v(xdut.t27)=0.7375 v(xdut.t29)=0.7625
 
 * phase-1 state of the clocks at the operating point
 .nodeset v(xdut.phi1)={vdd} v(xdut.phi1b)=0 v(xdut.phi1e)={vdd} v(xdut.phi1eb)=0 v(xdut.phi2)=0

@@ -1,6 +1,6 @@
 * comparator: StrongARM with reference pair, capacitive trim and cal mux
 
-.subckt comparator inp inn refp refn clk cal trim0 trim1 trim2 trim3 trim4 trim5 q qb vdd vss
+.subckt comparator inp inn refp refn clk cal trim0 trim1 trim2 trim3 trim4 trim5 trim6 q qb vdd vss
 
 * clock buffers
 xmk1n ckb clk vss vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ opens the gate samplers one delay after clk
@@ -9,12 +9,12 @@ xmk2n ckd ckb vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.
 xmk2p ckd ckb vdd vdd sg13_lv_pmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ drives tail, resets and 4 x 5 fF boost caps
 
 * cal select
-xmcn calb cal vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ static
-xmcp calb cal vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ static
+xmcn calb cal vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ static, and drives the half unit
+xmcp calb cal vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ static, and drives the half unit
 
 * input mux: signal in conversion, taps in cal mode
-xmsan inp calb mp vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ one size in every path into the samplers
-xmsap inp cal mp vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ one size in every path into the samplers
+xmsan inp calb mp vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ one size in both paths into the signal samplers
+xmsap inp cal mp vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ one size in both paths into the signal samplers
 xmsbn inn calb mn vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ as xmsa
 xmsbp inn cal mn vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ as xmsa
 xmran refp cal mp vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ as xmsa: cal mode sees the conversion path
@@ -22,21 +22,15 @@ xmrap refp calb mp vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4
 xmrbn refn cal mn vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ as xmsa
 xmrbp refn calb mn vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ as xmsa
 
-* tap path replicas, always on
-xmtan refp vdd rp vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ as xmsa: both pairs see one source impedance
-xmtap refp vss rp vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ as xmsa: both pairs see one source impedance
-xmtbn refn vdd rn vss sg13_lv_nmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u $ as xmta
-xmtbp refn vss rn vdd sg13_lv_pmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ as xmta
-
 * gate samplers: they open at the clock's rise, so the decision's kickback reaches neither the shared inputs nor the ladder
 xmgan mp ckb gp vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ near minimum: their injection splits by source impedance
 xmgap mp clk gp vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ near minimum: their injection splits by source impedance
 xmgbn mn ckb gn vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ as xmga
 xmgbp mn clk gn vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ as xmga
-xmgcn rp ckb hp vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ as xmga
-xmgcp rp clk hp vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ as xmga
-xmgdn rn ckb hn vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ as xmga
-xmgdp rn clk hn vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ as xmga
+xmgcn refp ckb hp vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ as xmga, straight from the tap
+xmgcp refp clk hp vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ as xmga, straight from the tap
+xmgdn refn ckb hn vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ as xmga, straight from the tap
+xmgdp refn clk hn vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ as xmga, straight from the tap
 
 * gate boost: the rising ckd lifts the four sampled gates alike, for overdrive at ss_cold
 xcba gp ckd cap_cmim w=1.8u l=1.8u $ about 5 fF a gate
@@ -45,10 +39,10 @@ xcbc hp ckd cap_cmim w=1.8u l=1.8u $ about 5 fF a gate
 xcbd hn ckd cap_cmim w=1.8u l=1.8u $ about 5 fF a gate
 
 * input pairs, each device its own line
-xm1 xp gp tail vss sg13_lv_nmos w=4u l=0.25u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ 1 um2 a device for matching
-xm2 xn gn tail vss sg13_lv_nmos w=4u l=0.25u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ as xm1
-xm3 xp hn tail vss sg13_lv_nmos w=4u l=0.25u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ as xm1
-xm4 xn hp tail vss sg13_lv_nmos w=4u l=0.25u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ as xm1
+xm1 xp gp tail vss sg13_lv_nmos w=4u l=0.27u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ 1 um2 a device for matching
+xm2 xn gn tail vss sg13_lv_nmos w=4u l=0.27u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ as xm1
+xm3 xp hn tail vss sg13_lv_nmos w=4u l=0.27u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ as xm1
+xm4 xn hp tail vss sg13_lv_nmos w=4u l=0.27u as=1.16p ad=1.16p ps=8.58u pd=8.58u $ as xm1
 
 * tail
 xmt tail ckd vss vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u $ sets the x-node discharge, so the decision time at ss_cold
@@ -65,57 +59,58 @@ xm10 an ckd vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=
 xm11 xp ckd vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ precharge only; the reset phase is long
 xm12 xn ckd vdd vdd sg13_lv_pmos w=0.5u l=0.13u as=0.145p ad=0.145p ps=1.58u pd=1.58u $ precharge only; the reset phase is long
 
-* bank drivers: width in proportion to the bit, so every unit sees one RC
-xmd0n tb0 trim0 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ 1 unit
-xmd0p tb0 trim0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ 1 unit
-xme0n tt0 tb0 vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ 1 unit
-xme0p tt0 tb0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ 1 unit
-xmd1n tb1 trim1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ 2 units
-xmd1p tb1 trim1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ 2 units
-xme1n tt1 tb1 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ 2 units
-xme1p tt1 tb1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ 2 units
-xmd2n tb2 trim2 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ 4 units
-xmd2p tb2 trim2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ 4 units
-xme2n tt2 tb2 vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ 4 units
-xme2p tt2 tb2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ 4 units
-xmd3n tb3 trim3 vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u $ 8 units
-xmd3p tb3 trim3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ 8 units
-xme3n tt3 tb3 vss vss sg13_lv_nmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u $ 8 units
-xme3p tt3 tb3 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ 8 units
-xmd4n tb4 trim4 vss vss sg13_lv_nmos w=2.4u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u $ 16 units
-xmd4p tb4 trim4 vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u $ 16 units
-xme4n tt4 tb4 vss vss sg13_lv_nmos w=2.4u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u $ 16 units
-xme4p tt4 tb4 vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u $ 16 units
-xmd5n tb5 trim5 vss vss sg13_lv_nmos w=4.8u l=0.13u as=1.392p ad=1.392p ps=10.18u pd=10.18u $ 32 units
-xmd5p tb5 trim5 vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u $ 32 units
-xme5n tt5 tb5 vss vss sg13_lv_nmos w=4.8u l=0.13u as=1.392p ad=1.392p ps=10.18u pd=10.18u $ 32 units
-xme5p tt5 tb5 vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u $ 32 units
-xmef tf vdd vss vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ gives the fixed unit a one-unit driver resistance
+* Trim bank. A unit is a 0.15 x 0.27 um MOS capacitor on xn, inverted (about 0.4 fF) while its
+* channel terminal is low, so every bit that is high raises the trip point. All units sit on one
+* node: a unit's weight follows the state of its x node, so units on xp weighed up to 30 % more or
+* less than those on xn, by the code and by each comparator's own mismatch, and the MSB step ran from
+* -1 to +2 LSB. A unit's channel charge returns through whatever drives its terminal, and a 1 kohm
+* driver already takes 9 % from a 64-unit bit. So bits 0 to 3 (at most 8 units) hang straight on
+* their trim inputs, and bits 4 to 6 have local buffers of 0.15 um pull-down a unit, so every unit
+* sees one RC.
 
-* trim bank on xp: a unit is inverted when its bit is high
-xcp0 tb0 xp tb0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ 1 unit of 0.15 x 0.13 um
-xcp1 tb1 xp tb1 vss sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ 2 units of 0.15 x 0.13 um
-xcp2 tb2 xp tb2 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.174p ad=0.174p ps=1.78u pd=1.78u $ 4 units of 0.15 x 0.13 um
-xcp3 tb3 xp tb3 vss sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.348p ad=0.348p ps=2.98u pd=2.98u $ 8 units of 0.15 x 0.13 um
-xcp4 tb4 xp tb4 vss sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.696p ad=0.696p ps=5.38u pd=5.38u $ 16 units of 0.15 x 0.13 um
-xcp5 tb5 xp tb5 vss sg13_lv_nmos w=4.8u l=0.13u ng=32 as=1.392p ad=1.392p ps=10.18u pd=10.18u $ 32 units of 0.15 x 0.13 um
+* bits 0 to 3
+xb0 trim0 xn trim0 vss sg13_lv_nmos w=0.15u l=0.27u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ 1 unit
+xb1 trim1 xn trim1 vss sg13_lv_nmos w=0.3u l=0.27u ng=2 as=0.087p ad=0.087p ps=1.76u pd=1.76u $ 2 units
+xb2 trim2 xn trim2 vss sg13_lv_nmos w=0.6u l=0.27u ng=4 as=0.174p ad=0.174p ps=3.52u pd=3.52u $ 4 units
+xb3 trim3 xn trim3 vss sg13_lv_nmos w=1.2u l=0.27u ng=8 as=0.348p ad=0.348p ps=7.04u pd=7.04u $ 8 units
 
-* trim bank on xn: a unit is inverted when its bit is low; one fixed unit makes code 32 balanced
-xcn0 tt0 xn tt0 vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ 1 unit
-xcn1 tt1 xn tt1 vss sg13_lv_nmos w=0.3u l=0.13u ng=2 as=0.087p ad=0.087p ps=1.18u pd=1.18u $ 2 units
-xcn2 tt2 xn tt2 vss sg13_lv_nmos w=0.6u l=0.13u ng=4 as=0.174p ad=0.174p ps=1.78u pd=1.78u $ 4 units
-xcn3 tt3 xn tt3 vss sg13_lv_nmos w=1.2u l=0.13u ng=8 as=0.348p ad=0.348p ps=2.98u pd=2.98u $ 8 units
-xcn4 tt4 xn tt4 vss sg13_lv_nmos w=2.4u l=0.13u ng=16 as=0.696p ad=0.696p ps=5.38u pd=5.38u $ 16 units
-xcn5 tt5 xn tt5 vss sg13_lv_nmos w=4.8u l=0.13u ng=32 as=1.392p ad=1.392p ps=10.18u pd=10.18u $ 32 units
-xcnf tf xn tf vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ fixed unit
+* bit 4
+xd4n u4 trim4 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ static, drives xe4 only
+xd4p u4 trim4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ static, drives xe4 only
+xe4n w4 u4 vss vss sg13_lv_nmos w=2.4u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u $ 16 units
+xe4p w4 u4 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ holds the idle state only
+xb4 w4 xn w4 vss sg13_lv_nmos w=2.4u l=0.27u ng=16 as=0.696p ad=0.696p ps=14.08u pd=14.08u $ 16 units
+
+* bit 5
+xd5n u5 trim5 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ as xd4n
+xd5p u5 trim5 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ as xd4p
+xe5n w5 u5 vss vss sg13_lv_nmos w=4.8u l=0.13u as=1.392p ad=1.392p ps=10.18u pd=10.18u $ 32 units
+xe5p w5 u5 vdd vdd sg13_lv_pmos w=1.2u l=0.13u as=0.348p ad=0.348p ps=2.98u pd=2.98u $ holds the idle state only
+xb5 w5 xn w5 vss sg13_lv_nmos w=4.8u l=0.27u ng=32 as=1.392p ad=1.392p ps=28.16u pd=28.16u $ 32 units
+
+* bit 6
+xd6n u6 trim6 vss vss sg13_lv_nmos w=0.3u l=0.13u as=0.087p ad=0.087p ps=1.18u pd=1.18u $ as xd4n
+xd6p u6 trim6 vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ as xd4p
+xe6n w6 u6 vss vss sg13_lv_nmos w=9.6u l=0.13u ng=2 as=1.392p ad=1.392p ps=10.18u pd=10.18u $ 64 units
+xe6p w6 u6 vdd vdd sg13_lv_pmos w=2.4u l=0.13u as=0.696p ad=0.696p ps=5.38u pd=5.38u $ holds the idle state only
+xb6 w6 xn w6 vss sg13_lv_nmos w=9.6u l=0.27u ng=64 as=2.784p ad=2.784p ps=56.32u pd=56.32u $ 64 units
+
+* balance of code 64 on xp: 63 inverted units and 64 idle ones, as xn holds then
+xbh vss xp vss vss sg13_lv_nmos w=9.45u l=0.27u ng=63 as=2.7405p ad=2.7405p ps=55.44u pd=55.44u $ 63 units
+xbl vdd xp vdd vss sg13_lv_nmos w=9.6u l=0.27u ng=64 as=2.784p ad=2.784p ps=56.32u pd=56.32u $ 64 units
+
+* half unit: inverted in cal mode only, so the SAR leaves the conversion-mode trip within half a
+* step; no device is small enough for half a unit, so it is the difference of two on opposite sides
+xbc calb xn calb vss sg13_lv_nmos w=0.15u l=0.24u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ 0.11 um longer than xbd
+xbd calb xp calb vss sg13_lv_nmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ the difference is half of a unit
 
 * SR latch: the latch inputs sit at the bottom of each stack, so their load does not depend on the state
-xmq1 q ap vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ light load on the latch nodes
-xmq2 q qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ as xmq1
-xmq3 q qb sq vss sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ as xmq1
-xmq4 sq ap vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ as xmq1
-xmb1 qb an vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ as xmq1
-xmb2 qb q vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ as xmq1
-xmb3 qb q sb vss sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ as xmq1
-xmb4 sb an vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ as xmq1
+xmq1 q ap vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ minimum: its gate load on ap follows q
+xmq2 q qb vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ light load on the latch nodes
+xmq3 q qb sq vss sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ as xmq2
+xmq4 sq ap vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ as xmq2
+xmb1 qb an vdd vdd sg13_lv_pmos w=0.15u l=0.13u as=0.0435p ad=0.0435p ps=0.88u pd=0.88u $ as xmq1
+xmb2 qb q vdd vdd sg13_lv_pmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ as xmq2
+xmb3 qb q sb vss sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ as xmq2
+xmb4 sb an vss vss sg13_lv_nmos w=0.6u l=0.13u as=0.174p ad=0.174p ps=1.78u pd=1.78u $ as xmq2
 .ends comparator

@@ -1,4 +1,4 @@
-# trim: comparator offset search and trim SAR on the transistor comparators
+# trim: comparator offsets and the trim SAR on the transistor comparators
 
 import os
 import re
@@ -8,24 +8,36 @@ import sys
 import numpy as np
 
 COMPARATORS = 14
-BITS = 6
+BITS = 7
 CODE_NONE = 1 << (BITS - 1)
 TAPS = range(3, 30, 2)
 
-# search windows, volts of differential input about the tap difference at the pins
-WINDOW_BEFORE = 0.064
-WINDOW_AFTER = 0.008
-RESOLUTION_BEFORE = 0.0005
-RESOLUTION_AFTER = 0.00025
+# Comparator 8 sits on the ladder's middle taps, where the tap impedance is highest, and goes first
+# in the deck: a deck of it alone then draws the same mismatch as the deck of all fourteen.
+ORDER = (8, 1, 2, 3, 4, 5, 6, 7, 9, 10, 11, 12, 13, 14)
+MODE_COMPARATORS = 1
+
+# search windows and resolutions, volts of differential input about the tap difference at the pins
+WINDOW_BEFORE = 0.096
+RESOLUTION_BEFORE = 0.003
+WINDOW_AFTER = 0.003
+RESOLUTION_AFTER = 0.001
+WINDOW_MODE = 0.002
+RESOLUTION_MODE = 0.00025
 WIDEN = 4.0
 WIDENINGS = 2
 
-# 10 MHz clock with 100 ps edges; a transient runs the first 2.5 ns of one evaluation phase
-CLOCK_DELAY = 0.1e-9
+# search window and resolution of the bench current between the x nodes, amperes
+WINDOW_NULL = 0.3e-6
+RESOLUTION_NULL = 0.01e-6
+
+# Every evaluation is its own transient from the reset state's operating point, so no reset
+# phase is simulated: at ss_cold the gate samplers take about 40 ns to settle after a decision.
 CLOCK_EDGE = 0.1e-9
-PERIOD = 100e-9
-TSTEP = 25e-12
-TSTOP = 2.5e-9
+FIRST_CHECK = 0.6e-9
+CHECK_STEP = 0.2e-9
+STOP_LONGEST = 6e-9
+STEP_MAX = 20e-12
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_().]*)\s*=\s*(\S+)")
 TROUBLE = re.compile(r"\berror\b|too small|aborted|failed", re.IGNORECASE)
@@ -39,11 +51,6 @@ def say(*words):
     print(*words, file=sys.stderr, flush=True)
 
 
-def numbers(mask):
-    """Comparator numbers (from 1) where mask is set."""
-    return [int(i) + 1 for i in np.flatnonzero(mask)]
-
-
 def tap(index):
     return f"t{index}"
 
@@ -51,6 +58,12 @@ def tap(index):
 def comparator_taps(k):
     """refp and refn tap numbers of comparator k (1..14)."""
     return 2 * k + 1, 31 - 2 * k
+
+
+def listing(numbers, values, scale=1e3, digits=2):
+    """'k: value' for each comparator, in comparator order."""
+    pairs = sorted(zip(numbers, values))
+    return " ".join(f"{k}:{scale * v:.{digits}f}" for k, v in pairs)
 
 
 def parse_values(lines, names):
@@ -73,18 +86,23 @@ def parse_values(lines, names):
 
 
 def decisions(lines, count, vdd):
-    """Decisions of comparators 1..count from their 'qI = v' and 'qbI = v' lines (True = q high)."""
-    names = [f"q{i}" for i in range(1, count + 1)] + [f"qb{i}" for i in range(1, count + 1)]
+    """Decisions of comparators 1..count (True = q high) and which of them had not resolved.
+
+    Reads 'qI', 'qbI', 'apI' and 'anI' lines: the SR latch outputs and the latch nodes ahead of it.
+    A comparator has decided when one latch node is low, the other high, and its SR latch agrees;
+    until then the SR latch still shows its preset state.
+    """
+    names = [f"{node}{i}" for node in ("q", "qb", "ap", "an") for i in range(1, count + 1)]
     values = parse_values(lines, names)
-    q = np.array([values[f"q{i}"] for i in range(1, count + 1)])
-    qb = np.array([values[f"qb{i}"] for i in range(1, count + 1)])
-    outside = (np.minimum(q, qb) < -0.2 * vdd) | (np.maximum(q, qb) > 1.2 * vdd)
+    q, qb, ap, an = (np.array([values[f"{node}{i}"] for i in range(1, count + 1)]) for node in ("q", "qb", "ap", "an"))
+    every = np.stack([q, qb, ap, an])
+    outside = np.any((every < -0.2 * vdd) | (every > 1.2 * vdd), axis=0)
     if np.any(outside):
-        raise TrimError(f"outputs outside the supply for comparators {numbers(outside)}")
-    late = np.abs(q - qb) < 0.6 * vdd
-    if np.any(late):
-        say(f"evaluate: comparators {numbers(late)} not settled at the end of the run")
-    return q > qb
+        raise TrimError(f"outputs outside the supply for comparators {[int(i) + 1 for i in np.flatnonzero(outside)]}")
+    resolved = (np.minimum(ap, an) < 0.2 * vdd) & (np.maximum(ap, an) > 0.8 * vdd)
+    settled = np.abs(q - qb) > 0.6 * vdd
+    ones = q > qb
+    return ones, ~(resolved & settled & (ones == (ap < an)))
 
 
 def crossing(time, wave, level):
@@ -106,9 +124,9 @@ def worst(offsets):
 
 
 def bisect(decide, center, window, resolution, widen=WIDEN, widenings=WIDENINGS):
-    """Trip point of each comparator, as the input where decide() turns from 0 to 1.
+    """Trip point of each comparator, as the level where decide() turns from 0 to 1.
 
-    decide(levels) takes one input level a comparator and returns its decisions (True = 1).
+    decide(levels) takes one level a comparator and returns its decisions (True = 1).
     The search starts at center +- window; a comparator that never turns inside it is
     checked at that end and searched again in a window widened by 'widen', at most
     'widenings' times, before the search gives up.
@@ -149,13 +167,13 @@ def bisect(decide, center, window, resolution, widen=WIDEN, widenings=WIDENINGS)
         if not np.any(active):
             return trip
         if attempt < widenings:
-            say(f"search: widening the window for comparators {numbers(active)}")
+            say(f"search: widening the window for comparators {[int(i) + 1 for i in np.flatnonzero(active)]}")
             half = np.where(active, half * widen, half)
-    raise TrimError(f"search cannot bracket comparators {numbers(active)}")
+    raise TrimError(f"search cannot bracket comparators {[int(i) + 1 for i in np.flatnonzero(active)]}")
 
 
 def sar(decide_code, count, bits=BITS):
-    """Codes left by a SAR from code 0, MSB first: a bit is kept when the decision is 1."""
+    """Codes left by a SAR from code 0, MSB first, one decision a bit: a bit is kept when the decision is 1."""
     codes = np.zeros(count, dtype=int)
     for bit in reversed(range(bits)):
         trial = codes | (1 << bit)
@@ -165,7 +183,7 @@ def sar(decide_code, count, bits=BITS):
 
 
 def mean_step(before, after, codes, least=3):
-    """Mean trim step from the offsets before (code 32) and after the SAR; None with too few codes away from 32."""
+    """Mean trim step from the offsets before (the middle code) and after the SAR; None with too few codes away from it."""
     moved = np.abs(np.asarray(codes) - CODE_NONE) >= least
     if not np.any(moved):
         return None
@@ -200,6 +218,12 @@ class Session:
             raise TrimError("ngspice: " + " | ".join(trouble[:5]))
         return lines
 
+    def cpu_seconds(self):
+        """CPU time that the simulator has used so far."""
+        with open(f"/proc/{self.process.pid}/stat") as handle:
+            fields = handle.read().rsplit(")", 1)[1].split()
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
     def close(self):
         try:
             self.process.stdin.write("quit\n")
@@ -210,21 +234,33 @@ class Session:
 
 
 class Bench:
-    """Comparators on one ladder, each with its own DC input sources and trim bits."""
+    """Comparators on one ladder, each with its own DC input sources, trim bits and null current.
 
-    def __init__(self, folder, header, netlist, vdd, vcm, taps, name="trim"):
+    numbers lists the comparators (1..14) in deck order. The null current is a bench source from
+    each comparator's x node p to its x node n. It acts alike in conversion and cal modes, so it
+    carries the cal-mode trip over into conversion mode.
+    """
+
+    def __init__(self, folder, header, netlist, vdd, vcm, numbers, name="trim"):
         self.folder = folder
         self.vdd = vdd
         self.vcm = vcm
-        self.taps = list(taps)
-        self.count = len(self.taps)
+        self.numbers = list(numbers)
+        self.taps = [comparator_taps(k) for k in self.numbers]
+        self.count = len(self.numbers)
+        self.evaluations = 0
         self.deck = os.path.join(folder, f"{name}.sp")
         self.write_spiceinit()
         self.write_deck(header, netlist)
         self.session = Session(self.deck, folder)
-        nodes = [f"v(q{i}) v(qb{i})" for i in range(1, self.count + 1)]
+        nodes = [f"v(out{i}) v(outb{i}) v(xc{i}.ap) v(xc{i}.an)" for i in range(1, self.count + 1)]
         nodes += [f"v({tap(j)})" for j in sorted({j for pair in self.taps for j in pair})]
-        self.session.run(["save " + " ".join(nodes) + " v(clk)"])
+        self.saves = "save " + " ".join(nodes) + " v(clk)"
+        self.session.run([self.saves])
+
+    def clear(self):
+        """Drop the last transient and its pause points; ngspice drops the saved nodes with them."""
+        self.session.run(["destroy all", "delete all", self.saves])
 
     def write_spiceinit(self):
         osdi = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi")
@@ -238,21 +274,26 @@ class Bench:
         lines = ["* trim bench: comparators on the ladder", f".include {header}", f".include {netlist}", ""]
         lines += ["* shunt every node with 1 Tohm: the tail and stack nodes float in reset, and the",
                   "* operating point at -40 C otherwise fails", ".option rshunt=1e12", ""]
-        lines += ["* supply, references, clock", f"vdd vdda 0 {vdd}", "rdd vdda vdd 0.5",
+        lines += ["* supply, references, a clock that rises at the start", f"vdd vdda 0 {vdd}", "rdd vdda vdd 0.5",
                   "vrp vrpa 0 0.8", "rrp vrpa vrefp 25", "vrn vrna 0 0.4", "rrn vrna vrefn 25",
-                  f"vclk clka 0 pulse(0 {vdd} {CLOCK_DELAY} {CLOCK_EDGE} {CLOCK_EDGE} {PERIOD / 2 - CLOCK_EDGE} {PERIOD})",
-                  "rclk clka clk 50", "vcal cala 0 0", "rcal cala cal 1k", ""]
+                  f"vclk clka 0 pwl(0 0 {CLOCK_EDGE} {vdd})", "rclk clka clk 50",
+                  "vcal cala 0 0", "rcal cala cal 1k", ""]
         lines += ["* ladder", "xladder vrefp vrefn " + " ".join(tap(j) for j in TAPS) + " 0 ladder", ""]
-        for i, (refp, refn) in enumerate(self.taps, start=1):
-            lines.append(f"* comparator {i}")
+        for i, (k, (refp, refn)) in enumerate(zip(self.numbers, self.taps), start=1):
+            lines.append(f"* comparator {k}")
             lines += [f"vip{i} ip{i}a 0 {self.vcm}", f"rip{i} ip{i}a inp{i} 50",
                       f"vin{i} in{i}a 0 {self.vcm}", f"rin{i} in{i}a inn{i} 50"]
             for bit in range(BITS):
                 level = vdd if (CODE_NONE >> bit) & 1 else 0
                 lines += [f"vt{i}_{bit} t{i}_{bit}a 0 {level}", f"rt{i}_{bit} t{i}_{bit}a t{i}_{bit} 1k"]
             bits = " ".join(f"t{i}_{bit}" for bit in range(BITS))
-            lines.append(f"xc{i} inp{i} inn{i} {tap(refp)} {tap(refn)} clk cal {bits} q{i} qb{i} vdd 0 comparator")
-            lines.append(f".ic v(q{i})=0 v(qb{i})={vdd}")
+            lines.append(f"xc{i} inp{i} inn{i} {tap(refp)} {tap(refn)} clk cal {bits} out{i} outb{i} vdd 0 comparator")
+            lines.append(f"inull{i} xc{i}.xp xc{i}.xn dc 0")
+            lines.append(f".ic v(out{i})=0 v(outb{i})={vdd}")
+            # start Newton from the reset state at code 64, or the operating point takes 150 gmin steps
+            nodes = {"xp": vdd, "xn": vdd, "ap": vdd, "an": vdd, "ckb": vdd, "ckd": 0, "calb": vdd, "sq": 0, "sb": 0,
+                     "u4": vdd, "w4": 0, "u5": vdd, "w5": 0, "u6": 0, "w6": vdd}
+            lines.append(".nodeset " + " ".join(f"v(xc{i}.{node})={level}" for node, level in nodes.items()))
         lines += [".end"]
         with open(self.deck, "w") as handle:
             handle.write("\n".join(lines) + "\n")
@@ -282,20 +323,63 @@ class Bench:
     def set_cal(self, on):
         self.session.run([f"alter vcal dc = {self.vdd if on else 0.0}"])
 
-    def evaluate(self, stop=TSTOP):
-        """One evaluation from the reset state: the decisions (True = q high)."""
-        names = [f"q{i}" for i in range(1, self.count + 1)] + [f"qb{i}" for i in range(1, self.count + 1)]
-        commands = [f"tran {TSTEP} {stop}"] + [f"meas tran {name} find v({name}) at={stop}" for name in names]
-        lines = self.session.run(commands)
-        self.session.run(["destroy all"])
-        return decisions(lines, self.count, self.vdd)
+    def set_null(self, currents):
+        self.session.run([f"alter inull{i} dc = {current:.6g}" for i, current in enumerate(currents, start=1)])
 
-    def decision_times(self, differences, stop=4e-9):
-        """Time from the clock's mid-rise to q's mid-rise, a comparator, for inputs that must give q = 1."""
+    def transient(self):
+        """Decisions of one transient from the reset state, read as soon as every comparator has decided.
+
+        The transient pauses at each check time and goes on only while some comparator has not
+        decided; None when it stops on a timestep failure.
+        """
+        names = [(f"{node}{i}", f"{probe}") for i in range(1, self.count + 1)
+                 for node, probe in (("q", f"out{i}"), ("qb", f"outb{i}"), ("ap", f"xc{i}.ap"), ("an", f"xc{i}.an"))]
+        # A few evaluations stop on "timestep too small" where a neighbouring input would not; the
+        # same evaluation with a smaller maximum step goes through.
+        for step in (STEP_MAX, STEP_MAX / 2, STEP_MAX / 4):
+            check = FIRST_CHECK
+            start = [f"stop when time = {check:.6g}", f"tran {step:.6g} {STOP_LONGEST:.6g} 0 {step:.6g}"]
+            try:
+                while True:
+                    # read a picosecond before the pause: the last time point can fall short of it
+                    measures = [f"meas tran {name} find v({probe}) at={check - 1e-12:.6g}" for name, probe in names]
+                    ones, undecided = decisions(self.session.run(start + measures), self.count, self.vdd)
+                    if not np.any(undecided):
+                        self.clear()
+                        return ones
+                    if check >= STOP_LONGEST:
+                        raise TrimError(f"comparators {[self.numbers[i] for i in np.flatnonzero(undecided)]} "
+                                        f"undecided after {1e9 * check:.1f} ns")
+                    check = min(check + CHECK_STEP, STOP_LONGEST)
+                    start = [f"stop when time = {check:.6g}", "resume"]
+            except TrimError as exc:
+                self.clear()
+                if "too small" not in str(exc):
+                    raise
+                say(f"evaluate: timestep too small with a {1e12 * step:.0f} ps maximum step, again with half")
+        raise TrimError("evaluate: timestep too small at every maximum step")
+
+    def evaluate(self):
+        """One evaluation from the reset state: the decisions (True = q high)."""
+        self.evaluations += 1
+        return self.transient()
+
+    def decision_times(self, differences, stop=STOP_LONGEST / 2):
+        """Time from the clock's mid-rise to q's mid-rise, a comparator, for inputs that must give q = 1.
+
+        The transient pauses at the evaluations' check times, so it takes their time steps: near the
+        trip point a different time grid moves the trip by up to 1 mV at the ends of the trim.
+        """
         self.set_inputs(differences)
         data = os.path.join(self.folder, "decision.txt")
-        nodes = " ".join(f"v(q{i})" for i in range(1, self.count + 1))
-        self.session.run([f"tran {TSTEP} {stop}", f"wrdata {data} v(clk) {nodes}", "destroy all"])
+        nodes = " ".join(f"v(out{i})" for i in range(1, self.count + 1))
+        check = FIRST_CHECK
+        commands = [f"stop when time = {check:.6g}", f"tran {STEP_MAX:.6g} {STOP_LONGEST:.6g} 0 {STEP_MAX:.6g}"]
+        while check < stop:
+            check = min(check + CHECK_STEP, stop)
+            commands += [f"stop when time = {check:.6g}", "resume"]
+        self.session.run(commands + [f"wrdata {data} v(clk) {nodes}"])
+        self.clear()
         table = np.loadtxt(data, ndmin=2)
         if table.shape[1] != 2 * (self.count + 1):
             raise TrimError("decision waveforms garbled")
@@ -305,17 +389,9 @@ class Bench:
         for i in range(1, self.count + 1):
             output = table[:, 2 * i + 1]
             if output[-1] < self.vdd / 2:
-                raise TrimError(f"comparator {i} did not decide 1 within {stop * 1e9:.1f} ns")
+                raise TrimError(f"comparator {self.numbers[i - 1]} did not decide 1 within {stop * 1e9:.1f} ns")
             times.append(crossing(time, output, self.vdd / 2) - clock)
         return np.array(times)
-
-    def supply_power(self, periods=2):
-        """Mean power from vdd over the last of 'periods' clock periods."""
-        stop = periods * PERIOD
-        self.session.run(["save i(vdd)"])
-        lines = self.session.run([f"tran {PERIOD / 200} {stop}",
-                                  f"meas tran supply avg i(vdd) from={stop - PERIOD} to={stop}", "destroy all"])
-        return -parse_values(lines, ["supply"])["supply"] * self.vdd
 
     def decide_inputs(self, differences):
         self.set_inputs(differences)
@@ -323,6 +399,10 @@ class Bench:
 
     def decide_codes(self, codes):
         self.set_codes(codes)
+        return self.evaluate()
+
+    def decide_null(self, currents):
+        self.set_null(currents)
         return self.evaluate()
 
     def close(self):
@@ -347,39 +427,83 @@ def settings():
     return folder, header, netlist, float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_VCM"))
 
 
+def trim_all(bench):
+    """Offsets before and after the SAR, and the codes, of every comparator on the bench."""
+    numbers = bench.numbers
+    taps = bench.tap_differences()
+    say("trim: tap differences at the pins (mV): " + listing(numbers, taps))
+
+    # find the offsets at the middle code in conversion mode
+    bench.set_cal(False)
+    bench.set_codes([CODE_NONE] * bench.count)
+    before = bisect(bench.decide_inputs, taps, WINDOW_BEFORE, RESOLUTION_BEFORE) - taps
+    say(f"trim: offsets at code {CODE_NONE} (mV): " + listing(numbers, before))
+
+    # run the calibration SAR with the inputs tied to the taps
+    bench.set_inputs(taps)
+    bench.set_cal(True)
+    codes = sar(bench.decide_codes, bench.count)
+    say("trim: codes " + listing(numbers, codes, scale=1, digits=0))
+
+    # find the offsets at the SAR's codes in conversion mode
+    bench.set_cal(False)
+    bench.set_codes(codes)
+    after = bisect(bench.decide_inputs, taps, WINDOW_AFTER, RESOLUTION_AFTER) - taps
+    say("trim: offsets after the SAR (mV): " + listing(numbers, after))
+    return before, after, codes
+
+
+def mode_difference(bench, codes):
+    """Conversion-mode trip less cal-mode trip, at the given codes, of every comparator on the bench.
+
+    The codes come from the SAR among all fourteen. The bench draws the same mismatch, so the SAR's
+    last kept trial (the code itself) must decide 1 again; if it does not, the SAR is run here.
+    """
+    numbers = bench.numbers
+    taps = bench.tap_differences()
+    bench.set_inputs(taps)
+    bench.set_cal(True)
+    if not np.all(bench.decide_codes(codes) | (np.asarray(codes) == 0)):
+        say("mode: the codes of the fourteen do not hold here; running the SAR again")
+        codes = sar(bench.decide_codes, bench.count)
+
+    # null the cal-mode trip with the bench current
+    bench.set_codes(codes)
+    nulls = bisect(bench.decide_null, np.zeros(bench.count), WINDOW_NULL, RESOLUTION_NULL)
+    say("mode: codes " + listing(numbers, codes, scale=1, digits=0) + ", null currents (uA) " + listing(numbers, nulls, 1e6, 3))
+
+    # find the conversion-mode trip with that current
+    bench.set_cal(False)
+    bench.set_null(nulls)
+    modes = bisect(bench.decide_inputs, taps, WINDOW_MODE, RESOLUTION_MODE) - taps
+    say("mode: conversion less cal-mode trip (mV): " + listing(numbers, modes))
+    return modes
+
+
 def measure():
     folder, header, netlist, vdd, vcm = settings()
-    taps = [comparator_taps(k) for k in range(1, COMPARATORS + 1)]
-    bench = Bench(folder, header, netlist, vdd, vcm, taps)
+    say(f"trim: corner {os.environ.get('SIGNOFF_CORNER', '?')}, seed {os.environ.get('SIGNOFF_SEED', '?')}")
+    cpu = 0.0
+    bench = Bench(folder, header, netlist, vdd, vcm, ORDER)
     try:
-        say(f"trim: corner {os.environ.get('SIGNOFF_CORNER', '?')}, seed {os.environ.get('SIGNOFF_SEED', '?')}")
-        taps_measured = bench.tap_differences()
-        say("trim: tap differences at the pins (mV): " + " ".join(f"{1e3 * v:.2f}" for v in taps_measured))
-
-        # find the offsets at code 32 in conversion mode
-        bench.set_cal(False)
-        bench.set_codes([CODE_NONE] * COMPARATORS)
-        trips = bisect(bench.decide_inputs, taps_measured, WINDOW_BEFORE, RESOLUTION_BEFORE)
-        before = trips - taps_measured
-        say("trim: offsets at code 32 (mV): " + " ".join(f"{1e3 * v:.2f}" for v in before))
-
-        # run the calibration SAR with the inputs tied to the taps
-        bench.set_inputs(taps_measured)
-        bench.set_cal(True)
-        codes = sar(bench.decide_codes, COMPARATORS)
-        bench.set_cal(False)
-        say("trim: codes " + " ".join(str(c) for c in codes))
-
-        # find the offsets at the SAR's codes in conversion mode
-        bench.set_codes(codes)
-        trips = bisect(bench.decide_inputs, taps_measured, WINDOW_AFTER, RESOLUTION_AFTER)
-        after = trips - taps_measured
-        say("trim: offsets after the SAR (mV): " + " ".join(f"{1e3 * v:.2f}" for v in after))
+        before, after, codes = trim_all(bench)
+        evaluations = bench.evaluations
+        cpu += bench.session.cpu_seconds()
     finally:
         bench.close()
 
+    say(f"mode: comparators {list(ORDER[:MODE_COMPARATORS])} alone on the ladder")
+    bench = Bench(folder, header, netlist, vdd, vcm, ORDER[:MODE_COMPARATORS], name="trim_mode")
+    try:
+        modes = mode_difference(bench, codes[:MODE_COMPARATORS])
+        cpu += bench.session.cpu_seconds()
+    finally:
+        bench.close()
+    say(f"trim: {evaluations} evaluations of the fourteen, {cpu:.1f} s of simulator CPU")
+
     print(f"offset_before_mv = {1e3 * worst(before):.3f}")
     print(f"offset_after_mv = {1e3 * worst(after):.3f}")
+    print(f"mode_difference_mv = {1e3 * float(modes[np.argmax(np.abs(modes))]):.3f}")
     step = mean_step(before, after, codes)
     if step is not None:
         print(f"trim_step_mv = {1e3 * step:.3f}")
@@ -387,49 +511,11 @@ def measure():
     print(f"codes_max = {int(codes.max())}")
 
 
-SWEEP_CODES = (0, 8, 16, 24, 31, 32, 33, 40, 48, 56, 63)
-
-
-def sweep(k=8):
-    """Trim curve of comparator k's taps: one copy a code, offsets, step, range, decision time and power."""
-    folder, header, netlist, vdd, vcm = settings()
-    codes = np.array(SWEEP_CODES)
-    bench = Bench(folder, header, netlist, vdd, vcm, [comparator_taps(k)] * codes.size, name="sweep")
-    try:
-        taps_measured = bench.tap_differences()
-        bench.set_codes(codes)
-        offsets = bisect(bench.decide_inputs, taps_measured, 0.25, 0.0002) - taps_measured
-        for code, offset in zip(codes, offsets):
-            say(f"sweep: code {code:2d}  offset {1e3 * offset:8.2f} mV")
-        delays = bench.decision_times(offsets + taps_measured + 0.001)
-        say("sweep: decision at +1 mV (ns): " + " ".join(f"{1e9 * delay:.3f}" for delay in delays))
-    finally:
-        bench.close()
-    middle = list(codes).index(CODE_NONE)
-    steps = np.diff(offsets) / np.diff(codes)
-    print(f"trim_range_low_mv = {1e3 * (offsets[middle] - offsets[0]):.2f}")
-    print(f"trim_range_high_mv = {1e3 * (offsets[-1] - offsets[middle]):.2f}")
-    print(f"trim_step_mean_mv = {1e3 * (offsets[-1] - offsets[0]) / (codes[-1] - codes[0]):.3f}")
-    print(f"trim_step_max_mv = {1e3 * steps.max():.3f}")
-    print(f"decision_full_trim_ns = {1e9 * max(delays[0], delays[-1]):.3f}")
-
-    taps = [comparator_taps(j) for j in range(1, COMPARATORS + 1)]
-    bench = Bench(folder, header, netlist, vdd, vcm, taps, name="power")
-    try:
-        bench.set_inputs(bench.tap_differences() + 0.001)
-        print(f"power_14_uw = {1e6 * bench.supply_power():.2f}")
-    finally:
-        bench.close()
-
-
 def main():
     try:
-        if sys.argv[1:] == ["sweep"]:
-            sweep()
-        elif sys.argv[1:]:
-            raise TrimError(f"unknown arguments {sys.argv[1:]}; the only one is 'sweep'")
-        else:
-            measure()
+        if sys.argv[1:]:
+            raise TrimError(f"unknown arguments {sys.argv[1:]}")
+        measure()
     except (TrimError, OSError) as exc:
         say(f"trim: {exc}")
         return 1

@@ -9,6 +9,7 @@ from mbark.netlist import NetlistError, subcircuit, tap_index
 TOP = Path(__file__).resolve().parents[1] / "circuit" / "mbark_stage.sp"
 SEGMENTS = 32
 VREF = 0.4
+BITS = 7
 
 
 def wiring_faults(text):
@@ -35,7 +36,7 @@ def wiring_faults(text):
             faults.append(f"no comparator xcmp{k}")
             continue
         inp, inn, refp, refn, clock, cal = nodes[:6]
-        trims, q = nodes[6:12], nodes[12]
+        trims, q = nodes[6:6 + BITS], nodes[6 + BITS]
         # the threshold that the taps give, against (2k - 15) vref / 16
         threshold = (tap_index(refp) - tap_index(refn)) * VREF / SEGMENTS
         if abs(threshold - (2 * k - 15) * VREF / 16) > 1e-9:
@@ -44,7 +45,7 @@ def wiring_faults(text):
             faults.append(f"xcmp{k} input or clock {inp} {inn} {clock}")
         if cal != f"cal{k}" or f"cal{k}" not in ports:
             faults.append(f"xcmp{k} cal_sel on {cal}")
-        if trims != [f"trim{k}_{b}" for b in range(6)] or not set(trims) <= set(ports):
+        if trims != [f"trim{k}_{b}" for b in range(BITS)] or not set(trims) <= set(ports):
             faults.append(f"xcmp{k} trim on {trims}")
         if q_inputs[k - 1] != q:
             faults.append(f"decoder input {k} is {q_inputs[k - 1]}, comparator {k} drives {q}")
@@ -65,6 +66,25 @@ def test_swapped_trim_bits_are_caught():
     line = next(l for l in text.splitlines() if l.startswith("xcmp5 "))
     swapped = text.replace(line, line.replace("trim5_0 trim5_1", "trim5_1 trim5_0"))
     assert any("xcmp5 trim" in f for f in wiring_faults(swapped))
+
+
+def test_swapped_msb_is_caught():
+    text = TOP.read_text()
+    line = next(l for l in text.splitlines() if l.startswith("xcmp11 "))
+    swapped = text.replace(line, line.replace("trim11_5 trim11_6", "trim11_6 trim11_5"))
+    assert any("xcmp11 trim" in f for f in wiring_faults(swapped))
+
+
+def test_six_bit_comparator_is_caught():
+    text = TOP.read_text()
+    line = next(l for l in text.splitlines() if l.startswith("xcmp2 "))
+    short = text.replace(line, line.replace(" trim2_6", ""))
+    assert any("xcmp2" in f for f in wiring_faults(short))
+
+
+def test_msb_missing_from_the_ports_is_caught():
+    text = TOP.read_text().replace(" trim9_6 ", " ", 1)
+    assert any("xcmp9 trim" in f for f in wiring_faults(text))
 
 
 def test_crossed_decoder_inputs_are_caught():

@@ -169,6 +169,28 @@ broke down everywhere rather than a fault of the supply itself. The attempts, ea
    at tt, the two runs side by side on a loaded machine), but with KLU the operating point failed at
    ss_cold in one part of four (part 3 at 1e-3, "singular matrix" at ladder taps), where the default
    solver's converged in every part, so KLU stays off.
+7. reltol 1e-4 with the truncation-error tolerance trtol at 70 (ten times the default, so that the
+   time steps are those of reltol 1e-3): the same part gave the residues of the run at 1e-3 to within
+   1 uV (-0.660 mV at +285 mV), at 63 s a conversion against 101 s. The 0.31 mV of attempt 5 is
+   therefore a time-step error, and the residue needs the steps of 1e-4 (870 time points a conversion
+   at tt against 370).
+8. At ss_cold the operating point at 1e-4 failed in one part of four (gmin and source stepping, then
+   the transient operating point), where at 1e-3 it had converged. Node sets on the ladder's taps,
+   whose values are fixed by the references at every corner, let it converge by gmin stepping.
+
+**CI over its time and CPU budget (C3, N1; open).** Symptom: the first cut's clean-clone CI took 36
+minutes on 8 cores and 205 CPU-minutes, at 43 s of CPU a conversion at tt and 72 s at ss_cold, with
+ss_cold unfinished. The budget is 30 minutes on 8 cores, 150 CPU-minutes, 25 s a conversion at the
+slowest corner and 20 minutes at most for any one run. Cause: about 2,400 PSP transistors evaluated
+1,400 times a conversion (370 time points of which 70 rejected, 3.9 Newton iterations each, at reltol
+1e-3, tt), 80 % of the time in device evaluation. The attempts:
+1. The records run in parts side by side (the locked parameter part), each with one warm-up
+   conversion from a preset CMFB: 9 conversions a run instead of 33.
+2. The comparator went from 85 to 59 transistors, 364 fewer in the stage's 2,430.
+3. A 5 ns largest step cut the time points by a fifth and KLU the factorisation by four fifths,
+   but both broke runs (the staircase's stop above) and were undone.
+4. reltol went back to the configuration's 1e-4, which the stop and the residue's accuracy need:
+   2.3 times the time points (870 a conversion at tt). @CI_COST@
 
 **Trimmed offset above 6 mV at ss_cold (open).** Symptom: 14.4 mV in sample 7 at ss_cold, 2 of the
 32 runs above 6 mV (the trim bench of the whole run; 4.1 mV at tt, 3.9 at ss_hot, 5.9 at ff_cold).
