@@ -26,7 +26,7 @@ Severity is *blocking* where a binding row or the stage's function fails without
      - blocking
      - The residue bench takes vin and vref at the stage's pins.
      - ``mbark/residue.py`` with ``tests/test_residue.py``; the residue bench prints
-       ``vref_pins_v`` beside ``error_pct_fs``: @DR1@
+       ``vref_pins_v`` beside ``error_pct_fs``: vref at the pins reads 0.3975 V at tt; the residue rows hold (README, results).
    * - DR2
      - A 5-bit trim cannot hold range and step at every corner; the SAR leaves up to one step.
      - blocking
@@ -34,14 +34,14 @@ Severity is *blocking* where a binding row or the stage's function fails without
        least +-74 mV at ss_cold and ss_hot, a step of at most 3.2 mV at ff_cold, and a half
        unit in the bank so the SAR leaves +-step/2.
      - ``make trim-sweep`` (one comparator's offset against its code at ss_cold, ss_hot and
-       ff_cold): @DR2@
+       ff_cold): the sweep script and its plot ``doc/trim_sweep.png`` exist; its make target and recorded table are not in yet (``signoff/pending``). The trim rows themselves run at four corners (see C2).
    * - DR3
      - cclk rising while the top-plate switch is on lets the comparators' kickback into the
        sample.
      - major
      - cclk is derived from phi1e's fall.
      - Row ``sampling_before_compare`` (``clkgen.cclk_gap_ns`` >= 0.2 ns) at every corner:
-       @DR3@
+       README, results.
    * - DR4
      - phi2 rising before the selects applies the previous code's DAC pattern, and a
        staircase of adjacent codes hides it.
@@ -49,13 +49,13 @@ Severity is *blocking* where a binding row or the stage's function fails without
      - phi2 rises 1 ns or more after phi1 falls and 0.3 ns or more after the selects; the
        staircase alternates ends.
      - Rows ``select_margin`` (``residue.select_margin_ns`` >= 0.3 ns, every corner and part)
-       and ``phi2_after_phi1``: @DR4@
+       and ``phi2_after_phi1``: README, results.
    * - DR5
      - a0_db read from the loop gain is about 20 dB low.
      - major
      - The loop bench prints the OTA's own gain and the loop gain apart.
      - Row ``feedback_factor`` (``loop.feedback_db`` between 17 and 22 dB) at every corner:
-       @DR5@
+       README, results.
    * - DR6
      - The agree bench can compare residues of different codes.
      - major
@@ -69,14 +69,14 @@ Severity is *blocking* where a binding row or the stage's function fails without
        ss_cold) to 6 um.
      - Rows ``input_switch_ron`` (<= 2 kohm), ``dac_switch_ron``, ``feedback_switch_ron``,
        ``reset_switch_ron`` and ``cmfb_switch_ron`` (<= 5 kohm), switch bench at every corner:
-       @DR7@
+       README, results (at ss_cold: input 1.81 kohm, feedback 2.23, reset 3.82, DAC 3.82, CMFB 4.22, from ``signoff sim signoff/mbark_stage.toml switch --corner ss_cold``).
    * - DR8
      - The start-up row passes when the bias never starts.
      - blocking
      - The row judges against a separate operating point, with both ramps and the start-up
        branch off.
      - Row ``startup`` and the planted fault ``tests/faults/startup_open.patch``, which the
-       sign-off must catch: @DR8@
+       sign-off must catch: README, results; the fault is in the configuration's ``[[fault]]`` list.
    * - DR9
      - The calibration engine never meets the transistor comparators, so a trim sign slip or
        a miswired top hides.
@@ -90,7 +90,7 @@ Severity is *blocking* where a binding row or the stage's function fails without
      - The common-mode loop's margin was not budgeted.
      - blocking
      - The CMFB injects through a third of the PMOS load, about 0.1 of gm1.
-     - Row ``cmfb_pm`` (``loop.cm_pm_deg`` >= 45 deg) at every corner: @DR10@
+     - Row ``cmfb_pm`` (``loop.cm_pm_deg`` >= 45 deg) at every corner: README, results.
    * - DR11
      - CI time rests on the whole-stage transient.
      - major
@@ -107,51 +107,51 @@ Severity is *blocking* where a binding row or the stage's function fails without
      - major
      - clkgen exports phi2e, which falls before phi2; the residue is read where phi2e starts
        to fall.
-     - Row ``phi2e_lead`` (>= 0.2 ns) at every corner: @R22@
+     - Row ``phi2e_lead`` (>= 0.2 ns) at every corner: README, results.
    * - C1
      - The residue staircase stops at ss_cold with "timestep too small" at the net supply.
      - blocking
-     - @C1FIX@
+     - The stage decks run at the configuration's reltol of 1e-4 (at 1e-3 the runs stopped at clock edges and the residue moved by up to 0.31 mV), node sets on the ladder taps let the operating point converge at ss_cold, and the stage has 9.6 pF of supply decoupling. The eight attempts are in ``doc/failures.md``.
      - Rows ``residue_error``, ``function`` and ``select_margin`` at ss_cold, every part:
-       @C1@
+       README, results.
    * - C2
      - The 6-bit trim spans +-48 mV at ss_cold against untrimmed offsets of 64 mV: 14.4 mV in 2
        of 32 runs.
      - blocking
      - The 7-bit trim of DR2.
      - Rows ``comp_offset_trimmed`` and ``comp_offset_untrimmed``, 8 samples at each of the
-       four corners: @C2@
+       four corners: README, results.
    * - C3
      - CI takes 205 CPU-minutes with ss_cold unfinished; a conversion costs 43 s of CPU at tt
        and 72 s at ss_cold.
      - blocking
      - The whole-stage records run in parts side by side, each with one warm-up conversion
-       from a preset state; @C3FIX@
+       from a preset state; the comparator went from 85 to 66 transistors. The budget is still missed: reltol 1e-4, which C1 needs, takes 2.3 times the time points (``doc/failures.md``).
      - Each whole-stage run prints ``cpu_s_per_conversion``; the whole CI's time is in the
-       README: @C3@
+       README: README, simulation time.
    * - C4
      - ``loop.a0_db`` was printed through abs(), so a gain below 0 dB would pass the 76 dB row.
      - major
      - The loop bench prints the signed gain, 20 log10 of the magnitude.
-     - @C4@
+     - ``tests/test_loop_sign.py`` runs the loop bench on a copy with the OTA's outputs shorted through 0.1 ohm (``tests/cases/loop_shorted_outputs.patch``) and requires a gain below 0 dB: it reads -29.75 dB at tt.
    * - C5
      - The SC CMFB has no DC state: at time zero the outputs sat at 0.735 V and the output
        common mode needed about seven conversions to settle.
      - major
      - The stage decks preset ctrl to the bias block's vbn at time zero (``.ic``), which is
        the stored charge of a settled CMFB.
-     - @C5@
+     - The preset acts in the first 10 ns of the first phi1, because the operating point with the CMFB loop closed had no solution at ss_cold. No run yet compares a part's first judged conversion with a long warm-up, so the 0.1 mV check stands open; from a cold start without the preset the first cut needed about seven conversions (README).
    * - N1
      - At 43 to 72 s a conversion the CPU budget cannot close.
      - blocking
      - The plan's CPU table: 25 s a conversion at the slowest corner, one warm-up a part,
        trim runs of a minute.
-     - See C3: @N1@
+     - See C3: not met (README, simulation time).
    * - N2
      - The plan's first trim bounds allow a trim that misses 6 mV.
      - blocking
      - Range of +-74 mV at ss_cold and ss_hot, step of 3.2 mV at ff_cold, half unit.
-     - See DR2 and C2; the mode difference is printed as ``trim.mode_difference_mv``: @N2@
+     - See DR2 and C2; the mode difference is printed as ``trim.mode_difference_mv``: README, results.
    * - N3
      - The model without the stage's static errors cannot meet the agreement row.
      - blocking
@@ -167,4 +167,4 @@ Severity is *blocking* where a binding row or the stage's function fails without
      - major
      - Every net that a bench touches is labelled on metal in the OTA's top cell; the fault
        is accepted only where its run prints a figure outside the limit.
-     - @N5@
+     - The OTA labels ctrl, pcm, o1p and o1n on metal in its top cell; its planted fault (second-stage inputs crossed) is caught by the gain row, which reads -73.8 dB at ss_hot (``signoff run signoff/ota.toml``).

@@ -73,7 +73,76 @@ decks tie every trim to code 64 and every cal pin low.
 
 ## Results
 
-@RESULTS@
+The figures below come from one clean-clone run of `.ci/run` (`make test`, which runs
+`signoff run` on every configuration in `signoff/`) at commit 264504a, on 8 cores. "tt" is 1.2 V and
+27 C. The other corners are ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C).
+"worst" is the worst of the four corners, of the four parts of the residue staircase, and of the 8
+fixed-seed mismatch samples for the trim rows. The OTA and the capacitor array are simulated from
+their extracted layouts (capacitance only), and everything else from its schematic with junction
+areas and estimated wire loads. Rows that are not met, or whose part is not built yet, are listed
+with their reasons in `signoff/pending`.
+
+| row | limit | at tt | worst (where) | netlist | status |
+|---|---|---|---|---|---|
+| residue_error (`residue.error_pct_fs`) | <= 0.3 %FS | 0.157 | 0.165 (ss_cold part 1) | OTA and array extracted | open: ss_cold part 3 and ss_hot part 4 have no figure |
+| ota_gain (`loop.a0_db`) | >= 76 dB | 86.9 | 82.8 (ss_hot) | OTA extracted | met |
+| ota_pm (`loop.pm_deg`) | >= 60 deg | 69.6 | 67.3 (ff_cold) | OTA and array extracted | met |
+| comp_offset_trimmed (`trim.offset_after_mv`) | <= 6 mV | 4.13 | 7.13 (ss_hot sample 3) | schematic | open: 1 of 32 runs |
+| dnl, sndr, agreement, and their stretch rows | see the limits file | - | - | model | open: model not built |
+| power (`sine.power_mw`) | <= 3.6 mW | 0.96 | tt only | OTA and array extracted | met |
+| function_typical (`sine.bad_conversions`) | 0 | 0 | tt only | OTA and array extracted | met |
+| function (`residue.bad_conversions`) | 0 | 0 | 0 | OTA and array extracted | open: ss_cold part 3 and ss_hot part 4 have no figure |
+| cmfb_pm (`loop.cm_pm_deg`) | >= 45 deg | 73.4 | 71.8 (ff_cold) | OTA and array extracted | met |
+| startup (`startup.settle_us`) | <= 2 us | 0 | 0.15 (ss_hot) | schematic | met |
+| logic_bench, logic_reset, flow rows | 0, >= 0 ns | - | - | - | open: not built |
+| comp_offset_untrimmed (`trim.offset_before_mv`) | printed | 52.5 | 61.5 (ss_hot sample 7) | schematic | printed |
+
+The project's own rows, from the same run:
+
+| row | limit | at tt | worst (where) | netlist | status |
+|---|---|---|---|---|---|
+| sampling_before_compare (`clkgen.cclk_gap_ns`, DR3) | >= 0.2 ns | 0.41 | 0.28 (ff_cold) | schematic | met |
+| input_switch_lag (`clkgen.phi1_lag_ns`) | 0.3 to 0.8 ns | 0.48 | 0.34 (ff_cold) | schematic | met |
+| phi2_after_phi1 (`clkgen.phi2_gap_ns`, DR4) | >= 1 ns | 3.02 | 2.04 (ff_cold) | schematic | met |
+| phi2e_lead (`clkgen.phi2e_lead_ns`) | >= 0.2 ns | 0.47 | 0.32 (ff_cold) | schematic | met |
+| settling_window (`clkgen.settle_window_ns`) | >= 40 ns | 46.9 | 45.4 (ss_hot) | schematic | met |
+| select_margin (`residue.select_margin_ns`, DR4) | >= 0.3 ns | 1.68 | 1.14 (ss_cold part 2) | OTA and array extracted | open: ss_cold part 3 and ss_hot part 4 have no figure |
+| feedback_factor (`loop.feedback_db`, DR5) | 17 to 22 dB | 20.1 | 20.3 (ff_cold) | OTA and array extracted | met |
+| input_switch_ron (`switch.input_kohm`, DR7) | <= 2 kohm | 0.29 | 1.81 (ss_cold) | schematic | met |
+| dac_switch_ron (`switch.dac_kohm`) | <= 5 kohm | 1.22 | 3.82 (ss_cold) | schematic | met |
+| feedback_switch_ron (`switch.feedback_kohm`) | <= 5 kohm | 0.37 | 2.23 (ss_cold) | schematic | met |
+| reset_switch_ron (`switch.reset_kohm`) | <= 5 kohm | 0.55 | 3.82 (ss_cold) | schematic | met |
+| cmfb_switch_ron (`switch.cmfb_kohm`) | <= 5 kohm | 0.79 | 4.22 (ss_cold) | OTA extracted | met |
+
+The trim bench also prints the offset difference between conversion and cal modes
+(`trim.mode_difference_mv`, not a row), 1.63 mV at most, of which about half a step is the designed
+half unit. The residue is judged against 8 vin - D vref with vin and vref read at the stage's pins,
+where vref reads 0.3975 V at tt (DR1).
+
+### Drawn core
+
+| block | area | extracted devices | wiring | own row (worst) |
+|---|---|---|---|---|
+| ota | 157.5 x 130.7 um (20,581 um2) | 42 MOS (merged fingers), 8 MIM, 24 rppd | 1,167 fF | gain 82.79 dB at ss_hot (>= 76) |
+| caparray | 6,963 um2 | 36 MIM and 88 wiring capacitors | 41.1 fF on each summing node | residue error 0.062 mV at ff_cold (<= 0.4) |
+
+Both pass DRC (the kit's KLayout deck) and LVS (`signoff run signoff/ota.toml`,
+`signoff run signoff/caparray.toml`). The OTA's input pair is common-centroid with dummies and its
+mirrors and cascodes are interdigitated; the array's 2 x 8 units form a common-centroid 4 x 4 core
+inside 20 dummies, with both summing nodes drawn as mirror images of each other. Each configuration
+holds a planted layout fault that its row must catch: the OTA's second-stage inputs crossed onto one
+net (the gain reads -74 to -69 dB) and one array unit drawn 9.05 um wide (1.02 to 1.03 mV).
+
+![OTA layout](doc/layout_ota.png)
+![Capacitor array layout](doc/layout_caparray.png)
+
+### Simulation time
+
+The stage decks run at the configuration's reltol of 1e-4 (`doc/failures.md` gives why). In the
+clean-clone run above, on 8 cores with eight stage runs side by side, a conversion took 114 to 232 s
+of CPU, a residue part 17 to 27 minutes (ss_hot part 4 had not finished after 80 minutes and gave no figure), a sine part 10 to 15 minutes and a
+trim run 45 to 131 s. The unit tests took 85 s. The whole `.ci/run` took 83 minutes and 352 CPU-minutes (`time`). This misses the
+budget of 30 minutes on 8 cores, 150 CPU-minutes and 20 minutes a run (open, `doc/failures.md`).
 
 ## Running it
 

@@ -86,6 +86,41 @@ found". Cause: the error filter matched warnings too. Fix: errors only.
 **Trim bench operating point failed at ss_cold.** Cause: the tail and stack nodes float during reset.
 Fix: `.option rshunt=1e12` in the bench deck.
 
+**7-bit trim: MSB step backwards with a 1 kohm driver.** Symptom: code 63 to 64 stepped back 14 mV at
+ff_cold. Cause: a unit's channel charge returns through the trim driver while the latch integrates,
+and the bounce grows with the bit, so a 64-unit bit lost 9 %. Fix: bits 0 to 3 straight on their trim
+inputs, bits 4 to 6 with local buffers sized to their weight.
+
+**7-bit trim: steps back where bits move between x nodes.** Symptom: code 15 to 16 stepped +18.6 mV at
+ff_cold, and with bit 6 split over both nodes the MSB step ran from -2.7 to +4.2 mV by comparator.
+Cause: a unit's weight follows its own x node's load, which moves with the code and with mismatch.
+Fix: every trim unit on xn, with fixed balance devices on xp.
+
+**7-bit trim: gap at the MSB (open).** Symptom: 7.1 mV after trim at ss_hot, sample 3, comparator 3,
+code 63 sitting 8 mV below code 64 (the clean-clone CI run at commit 264504a; 31 of 32 runs held).
+Cause: each device of the bank draws its own L and Vth, so bit 6 against bits 0 to 5 moved the MSB
+step by -1 to +3 LSB. Fix, not yet in the design: bit 6 of 61 units, which turns every gap into an
+overlap that the SAR gets through; a trim run of 32 samples on it held at 4.7 mV at worst
+(ff_cold), but the whole-stage runs have not run on it.
+
+**SR latch hysteresis.** Symptom: 3 mV at ss_cold. Cause: the 0.6 um input PMOS loaded ap differently
+with q. Fix: 0.15 um, 0.75 mV. The trim bench presets q = 0 for every decision.
+
+**Trim bench took the offset after at the last SAR trial.** Symptom: 1.5 mV above the value at the
+final code. Cause: the trim sources still held the last trial code. Fix: the SAR's codes are set
+first, and a test covers it.
+
+**Undecided comparators read as 0.** Cause: the SR latch shows its preset until ap and an resolve. Fix:
+the trim bench reads ap and an too and extends the transient until every comparator has decided.
+
+**Trim bench stopped on "timestep too small" at vdd.** Cause: isolated decisions, worse with a 2.4 pF
+cap_cmim on vdd, whose 55 mohm series resistor makes a 0.13 ps time constant. Fix: the bench repeats
+such a decision with half the largest step, says so, and has no supply decoupling of its own.
+
+**Trim run over its minute.** Symptom: 53 to 91 s of CPU a run on a loaded machine (first cut: 148 s
+at ss_cold side by side). Cause: each decision is about 420 Newton iterations of about 920 PSP devices,
+and a run takes 17 decisions. Open: a shared clock driver and a coarser offset at code 64 are left.
+
 ## Switches, clock generator and decoder
 
 **phi1 lag out of range.** Symptom: 0.42 ns at ff_cold and 0.95 ns at ss_hot against 0.3 to 0.8 ns.
@@ -137,7 +172,7 @@ against 60 V/ns for a real change, and the real changes ended 3 ns before phi2 r
 6 judged conversions). Fix: the deck writes a select word (bit k: select k above vdd/2) and the margin
 is taken from its last change.
 
-**Staircase stops at a clock edge (C1).** Symptom: in the first cut's whole sign-off run the
+**Staircase stops at a clock edge (C1; open at ss_cold, part 3).** Symptom: in the first cut's whole sign-off run the
 residue staircase at ss_cold ended at 2.26 us, in conversion 23, with "timestep too small" at the net
 `supply`, so the rows residue_error, function and select_margin had no ss_cold figure. The same stop
 was then found at tt and at ss_cold in shorter runs, always at 160 ns or 2.26 us. Both are the start of
@@ -164,7 +199,7 @@ broke down everywhere rather than a fault of the supply itself. The attempts, ea
    1e-3, finished with either solver, and its residue moved by up to 0.31 mV against the run at 1e-3
    (-0.970 mV against -0.660 mV at +285 mV, and -0.277 against -0.122 mV at +85 mV), while the two
    solvers agreed within 1 uV. So reltol 1e-3 was neither safe nor accurate enough: the stage decks
-   now run at the configuration's 1e-4. @C1_FULL@
+   now run at the configuration's 1e-4.
 6. KLU at 1e-4 took 28 % less time than the default solver (73 s against 101 s a conversion, part 4
    at tt, the two runs side by side on a loaded machine), but with KLU the operating point failed at
    ss_cold in one part of four (part 3 at 1e-3, "singular matrix" at ladder taps), where the default
@@ -176,7 +211,12 @@ broke down everywhere rather than a fault of the supply itself. The attempts, ea
    at tt against 370).
 8. At ss_cold the operating point at 1e-4 failed in one part of four (gmin and source stepping, then
    the transient operating point), where at 1e-3 it had converged. Node sets on the ladder's taps,
-   whose values are fixed by the references at every corner, let it converge by gmin stepping.
+   whose values are fixed by the references at every corner, let that part converge by gmin
+   stepping. In the clean-clone CI run at commit 264504a the operating point of part 3 still failed
+   at ss_cold (its input starts at -315 mV), while parts 1, 2 and 4 and every part at the other
+   corners ran. The operating point converged in every ss_cold part at reltol 1e-3, which the
+   transient cannot use (attempt 5); setting up the operating point apart from the transient's
+   tolerance is the next step.
 
 **CI over its time and CPU budget (C3, N1; open).** Symptom: the first cut's clean-clone CI took 36
 minutes on 8 cores and 205 CPU-minutes, at 43 s of CPU a conversion at tt and 72 s at ss_cold, with
@@ -186,11 +226,15 @@ slowest corner and 20 minutes at most for any one run. Cause: about 2,400 PSP tr
 1e-3, tt), 80 % of the time in device evaluation. The attempts:
 1. The records run in parts side by side (the locked parameter part), each with one warm-up
    conversion from a preset CMFB: 9 conversions a run instead of 33.
-2. The comparator went from 85 to 59 transistors, 364 fewer in the stage's 2,430.
+2. The comparator went from 85 to 66 transistors, 266 fewer in the stage's 2,430.
 3. A 5 ns largest step cut the time points by a fifth and KLU the factorisation by four fifths,
    but both broke runs (the staircase's stop above) and were undone.
 4. reltol went back to the configuration's 1e-4, which the stop and the residue's accuracy need:
-   2.3 times the time points (870 a conversion at tt). @CI_COST@
+   2.3 times the time points (870 a conversion at tt). In the clean-clone CI run at commit 264504a,
+   with eight stage runs side by side on 8 cores, a conversion took 114 to 232 s of CPU and a residue
+   part 17 to 27 minutes, one part at ss_hot more than an hour. What is left: the operating point set
+   up apart from the transient (C1), so that KLU (28 % less) can come back; fewer devices in the
+   decoder's level count (about 300 of its 718 transistors); and the helpers' share of the cores.
 
 **Trimmed offset above 6 mV at ss_cold (open).** Symptom: 14.4 mV in sample 7 at ss_cold, 2 of the
 32 runs above 6 mV (the trim bench of the whole run; 4.1 mV at tt, 3.9 at ss_hot, 5.9 at ff_cold).
