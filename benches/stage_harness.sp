@@ -64,7 +64,7 @@ bpreset 0 xdut.xota.ctrl i = 1e-3 * max(0, min(1, min(time/1e-9, (10e-9 - time)/
 .nodeset v(xdut.phi1)={vdd} v(xdut.phi1b)=0 v(xdut.phi1e)={vdd} v(xdut.phi1eb)=0 v(xdut.phi2)=0
 .nodeset v(xdut.phi2b)={vdd} v(phi2e)=0 v(phi2eb)={vdd} v(xdut.cclk)=0
 
-* the stage; the calibration engine is idle: trims at code 32 and cal_sel low, tied to the rails
+* the stage; the calibration engine is idle: trims at code 64 and cal pins low, tied to the rails
 xdut vinp vinn vrefp vrefn vcm clk rst_n code0 code1 code2 code3 voutp voutn phi2e phi2eb
 + 0 0 0 0 0 0 supply  0 0 0 0 0 0 supply  0 0 0 0 0 0 supply  0 0 0 0 0 0 supply  0 0 0 0 0 0 supply
 + 0 0 0 0 0 0 supply  0 0 0 0 0 0 supply  0 0 0 0 0 0 supply  0 0 0 0 0 0 supply  0 0 0 0 0 0 supply
@@ -95,8 +95,8 @@ xc4 top bot cap_cmim w=9u l=9u
 
 .control
 * run the record
-* A longer step (5 ns) on the quiet stretches saved a fifth of the time points, but then the first
-* step after the clock's falling edge stopped with "timestep too small" in two of four parts at tt.
+* Keep the largest step at 1 ns: at 5 ns the first step after a clock edge stopped with "timestep too
+* small" in two of four parts at tt (reltol 1e-3, doc/failures.md).
 let tperiod = 1/fclkc
 let tstop = 10e-9 + (nconv + 0.2) * tperiod
 tran 1n $&tstop
