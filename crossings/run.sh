@@ -10,12 +10,14 @@ jobs=${JOBS:-4}
 out=build/crossings
 mkdir -p "$out"
 
-# one bench at one crossing, its rows and figures kept in a log of its own
+# one bench at one crossing, its rows and figures kept in a log of its own; each run has its own
+# folder, as runs of one bench side by side may not share one
 run_one() {
     local bench=$1 corner=$2
     local log=build/crossings/${bench}_${corner}.log
     echo "crossings: $bench at $corner"
-    if signoff sim crossings/crossings.toml "$bench" --corner "$corner" --samples 0 >"$log" 2>&1; then
+    if signoff sim crossings/crossings.toml "$bench" --corner "$corner" --samples 0 \
+            --out "build/crossings/run_${bench}_${corner}" >"$log" 2>&1; then
         echo "crossings: $bench at $corner done"
     else
         echo "crossings: $bench at $corner FAILED to run (see $log)"

@@ -34,7 +34,9 @@ Severity is *blocking* where a binding row or the stage's function fails without
        least +-74 mV at ss_cold and ss_hot, a step of at most 3.2 mV at ff_cold, and a half
        unit in the bank so the SAR leaves +-step/2.
      - ``make trim-sweep`` (one comparator's offset against its code at ss_cold, ss_hot and
-       ff_cold): the sweep script and its plot ``doc/trim_sweep.png`` exist; its make target and recorded table are not in yet (``signoff/pending``). The trim rows themselves run at four corners (see C2).
+       ff_cold) with its plot ``doc/trim_sweep.png``: range 76.1 mV below code 64 at ss_cold,
+       largest step within +-74 mV 3.15 mV at ff_cold (README, trim sweep). The trim rows
+       themselves run at four corners (see C2).
    * - DR3
      - cclk rising while the top-plate switch is on lets the comparators' kickback into the
        sample.
@@ -111,7 +113,11 @@ Severity is *blocking* where a binding row or the stage's function fails without
    * - C1
      - The residue staircase stops at ss_cold with "timestep too small" at the net supply.
      - blocking
-     - The stage decks run at the configuration's reltol of 1e-4 (at 1e-3 the runs stopped at clock edges and the residue moved by up to 0.31 mV), node sets on the ladder taps let the operating point converge at ss_cold, and the stage has 9.6 pF of supply decoupling. The eight attempts are in ``doc/failures.md``.
+     - The stage decks run at the configuration's reltol of 1e-4 (at 1e-3 the runs stopped at
+       clock edges and the residue moved by up to 0.31 mV), and the stage has 9.6 pF of supply
+       decoupling. The operating point starts the comparators from their reset state (latches
+       held, inner nodes set), which let it converge in every part at every corner. The nine
+       attempts are in ``doc/failures.md``.
      - Rows ``residue_error``, ``function`` and ``select_margin`` at ss_cold, every part:
        README, results.
    * - C2
@@ -126,7 +132,10 @@ Severity is *blocking* where a binding row or the stage's function fails without
        and 72 s at ss_cold.
      - blocking
      - The whole-stage records run in parts side by side, each with one warm-up conversion
-       from a preset state; the comparator went from 85 to 66 transistors. The budget is still missed: reltol 1e-4, which C1 needs, takes 2.3 times the time points (``doc/failures.md``).
+       from a preset state; the comparator went from 85 to 66 transistors; KLU (about 30 %
+       less). The budget is still missed: reltol 1e-4, which C1 needs, takes 2.3 times the
+       time points, and about 70 s of CPU a conversion remain (``doc/failures.md``, five
+       attempts; ``signoff/pending``, ci_budget).
      - Each whole-stage run prints ``cpu_s_per_conversion``; the whole CI's time is in the
        README: README, simulation time.
    * - C4
@@ -138,9 +147,17 @@ Severity is *blocking* where a binding row or the stage's function fails without
      - The SC CMFB has no DC state: at time zero the outputs sat at 0.735 V and the output
        common mode needed about seven conversions to settle.
      - major
-     - The stage decks preset ctrl to the bias block's vbn at time zero (``.ic``), which is
-       the stored charge of a settled CMFB.
-     - The preset acts in the first 10 ns of the first phi1, because the operating point with the CMFB loop closed had no solution at ss_cold. No run yet compares a part's first judged conversion with a long warm-up, so the 0.1 mV check stands open; from a cold start without the preset the first cut needed about seven conversions (README).
+     - The stage decks pull ctrl to vbn + vocm - vcm, the stored charge of a settled CMFB,
+       over the first 10 ns (``bpreset`` in ``benches/stage_harness.sp``).
+     - The preset acts in the first 10 ns of the first phi1, because the operating point with
+       the CMFB loop closed had no solution at ss_cold. At tt, the residue errors of parts 1 to 4
+       against the same inputs in the whole 31-conversion record differ by at most 0.108 mV in a
+       part's first judged conversion (part 4; 0.085 and 0.064 mV in parts 2 and 3) and by at
+       most 0.029 mV after it (README, start-up). The record ran with the default solver and the
+       parts with KLU; part 1's first two conversions, whose history is the record's, agree to
+       1 uV. The review's other way out, a first judged conversion within 0.1 mV of a long
+       warm-up, is missed by 8 uV in part 4; the preset is the fix taken. From a cold start
+       without the preset the first cut needed about seven conversions.
    * - N1
      - At 43 to 72 s a conversion the CPU budget cannot close.
      - blocking

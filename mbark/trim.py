@@ -20,7 +20,7 @@ MODE_COMPARATORS = 1
 # search windows and resolutions, volts of differential input about the tap difference at the pins
 WINDOW_BEFORE = 0.096
 RESOLUTION_BEFORE = 0.003
-WINDOW_AFTER = 0.003
+WINDOW_AFTER = 0.005
 RESOLUTION_AFTER = 0.001
 WINDOW_MODE = 0.002
 RESOLUTION_MODE = 0.00025
@@ -28,8 +28,8 @@ WIDEN = 4.0
 WIDENINGS = 2
 
 # search window and resolution of the bench current between the x nodes, amperes
-WINDOW_NULL = 0.3e-6
-RESOLUTION_NULL = 0.01e-6
+WINDOW_NULL = 1e-6
+RESOLUTION_NULL = 0.02e-6
 
 # Every evaluation is its own transient from the reset state's operating point, so no reset
 # phase is simulated: at ss_cold the gate samplers take about 40 ns to settle after a decision.

@@ -45,7 +45,11 @@ the OTA's switched-capacitor CMFB then settles over the first conversions: from 
 output common mode took about seven conversions to come within 5 mV of 0.6 V (first cut, one run of 7
 conversions at tt). Give the stage at least that many clocks before you use its residue. The decks
 preset the CMFB's stored charge at start-up instead (`bpreset` in `benches/stage_harness.sp`), so
-every record needs one warm-up conversion.
+every record needs one warm-up conversion. How close that comes to a long warm-up: at tt, each part's
+residue errors against the same inputs in the whole 31-conversion record (`signoff sim
+signoff/mbark_stage.toml residue --corner tt --at part=0`, against `--at part=1` to `4`) differ by
+at most 0.108 mV in a part's first judged conversion (part 4 at +285 mV; 0.085 mV in part 2, 0.064
+mV in part 3, none in part 1, whose history is the record's) and by at most 0.029 mV after it.
 
 Each period of the 10 MHz clock has two phases. While clk is high (phi1) the array samples the input
 and the OTA's outputs are reset to vcm. At clk's fall the top-plate switches open first (phi1e, the
@@ -135,6 +139,53 @@ net (the gain reads -74 to -69 dB) and one array unit drawn 9.05 um wide (1.02 t
 
 ![OTA layout](doc/layout_ota.png)
 ![Capacitor array layout](doc/layout_caparray.png)
+
+### Trim sweep
+
+`make trim-sweep` steps comparator 8's trim through all 128 codes at ss_cold, ss_hot and ff_cold
+(schematic, no mismatch) and finds its offset at each code. The plan's bounds are a range of at least
++-74 mV about code 64 at ss_cold and ss_hot, and a step of at most 3.2 mV within that range at
+ff_cold.
+
+| corner | range below code 64 (mV) | range above (mV) | mean step (mV) | largest step (mV) | largest step within +-74 mV (mV) | bound | holds |
+|---|---|---|---|---|---|---|---|
+| ff_cold | 133.0 | 212.2 | 2.72 | 4.53 | 3.15 | step <= 3.2 mV | yes |
+| ss_cold | 76.1 | 106.2 | 1.44 | 2.28 | 2.20 | range >= +-74 mV | yes |
+| ss_hot | 105.4 | 153.7 | 2.04 | 3.11 | 2.48 | range >= +-74 mV | yes |
+
+The steps grow with the offset, so the largest ones lie beyond +-74 mV. Bit 6 has 61 units against
+the 63 of bits 0 to 5, so the step from code 63 to 64 goes back by about two units (-5.3 mV at
+ff_cold). The SAR gets through that overlap, where a gap would leave an offset behind.
+
+![Trim sweep](doc/trim_sweep.png)
+
+### Crossings
+
+`make crossings` runs each block's shortest bench once at the crossings of the ranges (the OTA and
+the array from their extracted layouts, the rest from schematics; no mismatch). The crossings are ss at 1.08 V and -40 C with
+bcs passives (ss_cold_bcs), ff at 1.08 V and 85 C with wcs passives (ff_hot_low), and sf and fs at
+1.08 V at -40 C and at 85 C. All 30 runs gave their figures, and all 90 rows were met. The worst of
+each row:
+
+| row | limit | worst at the crossings (where) |
+|---|---|---|
+| ota_gain | >= 76 dB | 81.9 (sf_hot) |
+| ota_pm | >= 60 deg | 68.5 (sf_hot) |
+| cmfb_pm | >= 45 deg | 70.4 (ss_cold_bcs) |
+| feedback_factor | 17 to 22 dB | 20.0 to 20.2 |
+| startup | <= 2 us | 0.13 (fs_hot) |
+| sampling_before_compare | >= 0.2 ns | 0.45 (ff_hot_low) |
+| input_switch_lag | 0.3 to 0.8 ns | 0.50 to 0.66 |
+| phi2_after_phi1 | >= 1 ns | 3.00 (fs_cold) |
+| phi2e_lead | >= 0.2 ns | 0.50 (sf_cold) |
+| settling_window | >= 40 ns | 45.9 (fs_hot) |
+| input_switch_ron | <= 2 kohm | 1.81 (ss_cold_bcs) |
+| dac_switch_ron, reset_switch_ron | <= 5 kohm | 3.82 (ss_cold_bcs) |
+| feedback_switch_ron | <= 5 kohm | 2.23 (ss_cold_bcs) |
+| cmfb_switch_ron | <= 5 kohm | 4.22 (ss_cold_bcs) |
+
+The trim bench ran at each crossing without mismatch, where its rows (8 samples) are left out: the
+offset after trim was at most 1.56 mV. The whole-stage decks are not run at the crossings.
 
 ### Simulation time
 

@@ -96,12 +96,17 @@ ff_cold, and with bit 6 split over both nodes the MSB step ran from -2.7 to +4.2
 Cause: a unit's weight follows its own x node's load, which moves with the code and with mismatch.
 Fix: every trim unit on xn, with fixed balance devices on xp.
 
-**7-bit trim: gap at the MSB (open).** Symptom: 7.1 mV after trim at ss_hot, sample 3, comparator 3,
-code 63 sitting 8 mV below code 64 (the clean-clone CI run at commit 264504a; 31 of 32 runs held).
-Cause: each device of the bank draws its own L and Vth, so bit 6 against bits 0 to 5 moved the MSB
-step by -1 to +3 LSB. Fix, not yet in the design: bit 6 of 61 units, which turns every gap into an
-overlap that the SAR gets through; a trim run of 32 samples on it held at 4.7 mV at worst
-(ff_cold), but the whole-stage runs have not run on it.
+**7-bit trim: gap at the MSB.** Symptom: 7.1 mV after trim at ss_hot, sample 3, comparator 3, code
+63 sitting 8 mV below code 64 (the clean-clone CI run at commit 264504a; 31 of 32 runs held). Cause:
+each device of the bank draws its own L and Vth, so bit 6 against bits 0 to 5 moved the MSB step by
+-1 to +3 LSB. Fix: bit 6 of 61 units, which turns the gap into an overlap that the SAR gets through.
+The trim bench then held in 32 of 32 runs, 4.06 mV at worst (ff_cold sample 2; `signoff sim
+signoff/mbark_stage.toml trim --corner tt,ss_hot,ss_cold,ff_cold`).
+
+**7-bit trim: step at ff_cold over its bound.** Symptom: `make trim-sweep` gave a largest step of
+3.22 mV within +-74 mV at ff_cold, against 3.2. Cause: the steps grow with the offset, and the unit
+was 0.15 x 0.27 um. Fix: units of 0.15 x 0.265 um: 3.15 mV at ff_cold, with 76.1 mV of range below
+code 64 at ss_cold (at least 74).
 
 **SR latch hysteresis.** Symptom: 3 mV at ss_cold. Cause: the 0.6 um input PMOS loaded ap differently
 with q. Fix: 0.15 um, 0.75 mV. The trim bench presets q = 0 for every decision.
@@ -172,7 +177,7 @@ against 60 V/ns for a real change, and the real changes ended 3 ns before phi2 r
 6 judged conversions). Fix: the deck writes a select word (bit k: select k above vdd/2) and the margin
 is taken from its last change.
 
-**Staircase stops at a clock edge (C1; open at ss_cold, part 3).** Symptom: in the first cut's whole sign-off run the
+**Staircase stops at a clock edge (C1).** Symptom: in the first cut's whole sign-off run the
 residue staircase at ss_cold ended at 2.26 us, in conversion 23, with "timestep too small" at the net
 `supply`, so the rows residue_error, function and select_margin had no ss_cold figure. The same stop
 was then found at tt and at ss_cold in shorter runs, always at 160 ns or 2.26 us. Both are the start of
@@ -217,6 +222,17 @@ broke down everywhere rather than a fault of the supply itself. The attempts, ea
    corners ran. The operating point converged in every ss_cold part at reltol 1e-3, which the
    transient cannot use (attempt 5); setting up the operating point apart from the transient's
    tolerance is the next step.
+9. The comparators start the operating point from their reset state, as the trim bench's do: each
+   SR latch held (`.ic` q = 0, qb = vdd) and the inner nodes set to their reset levels at code 64
+   (`.nodeset`). With ap and an precharged each latch is bistable and the tail and stack nodes
+   float, so the operating point had to find one of two states in 14 latches from a symmetric start;
+   which runs converged changed with the solver and with small changes to the comparator. The latch
+   states alone let ss_cold part 3 converge with the default solver and run to its end (0.084 %FS,
+   no bad conversion, `signoff sim signoff/mbark_stage.toml residue --corner ss_cold --at part=3`),
+   but with KLU three of the four ss_cold parts still failed. With the inner nodes set too, the
+   operating point converged in all 16 residue parts and both sine parts at their corners, with
+   KLU. A 1 Gohm from the CMFB's floating ctrl node to vbn did not help (two of four ss_cold parts
+   failed with it) and is not used.
 
 **CI over its time and CPU budget (C3, N1; open).** Symptom: the first cut's clean-clone CI took 36
 minutes on 8 cores and 205 CPU-minutes, at 43 s of CPU a conversion at tt and 72 s at ss_cold, with
@@ -235,8 +251,18 @@ slowest corner and 20 minutes at most for any one run. Cause: about 2,400 PSP tr
    part 17 to 27 minutes, one part at ss_hot more than an hour. What is left: the operating point set
    up apart from the transient (C1), so that KLU (28 % less) can come back; fewer devices in the
    decoder's level count (about 300 of its 718 transistors); and the helpers' share of the cores.
+5. KLU is back, now that the operating point starts the comparators from their reset state (C1,
+   attempt 9). Side by side on a loaded machine, ss_cold part 3 took 71 s of CPU a conversion with
+   KLU against 101 s with the default solver, with the same residue error to 2e-6 %FS (0.084281 against
+   0.084279 %FS), and ss_hot part 4 took 70 s against 77 s. About 92 % of the time is still device
+   evaluation (ss_cold part 3: 556 of 605 s, 28,159 iterations of 2,422 PSP transistors, 853
+   accepted and 224 rejected time points a conversion). Trapezoidal integration took another 25 %
+   off (53 s a conversion, 624 time points) and moved the residues by up to 11 uV, but it was not
+   taken: the kit's MOS models are known to stop with "timestep too small" without gear, and it was
+   tried on one part only. What is left is the device count: the decoder's level count as a
+   thermometer encoder (about 170 transistors less), and the comparators' 66 transistors each.
 
-**Trimmed offset above 6 mV at ss_cold (open).** Symptom: 14.4 mV in sample 7 at ss_cold, 2 of the
+**Trimmed offset above 6 mV at ss_cold (fixed by the 7-bit trim).** Symptom: 14.4 mV in sample 7 at ss_cold, 2 of the
 32 runs above 6 mV (the trim bench of the whole run; 4.1 mV at tt, 3.9 at ss_hot, 5.9 at ff_cold).
 Cause: at ss_cold the 6-bit trim spans +-48 mV while untrimmed offsets reach 64 mV, so the search
 saturates. The plan's rule for a step spread above 2 (2.3 measured) calls for a seventh bit.
