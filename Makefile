@@ -81,3 +81,8 @@ clean:
 .PHONY: crossings
 crossings: logic layout
 	crossings/run.sh
+
+# stage logic through the stock OpenROAD flow, to a routed design under build/flow
+.PHONY: flow
+flow:
+	flow/run.sh

@@ -19,9 +19,8 @@
 * 1 Tohm from every node to ground: the operating point needs a DC path at the switched-capacitor
 * nodes (CMFB sense, sampled comparator inputs); it leaks 0.3 pA from the summing node, 12 uV in a hold
 .option rshunt=1e12
-* KLU: about 30 % less time a conversion than Sparse; at ss_cold its operating point failed until
-* the comparators started from their reset state (doc/failures.md). The decks have no .noise, which
-* KLU breaks.
+* KLU: about 30 % less time a conversion than Sparse (doc/failures.md). The decks have no .noise,
+* which KLU breaks.
 .option klu
 .csparam fclkc={fclk}
 .csparam vcmc={vcm}
@@ -64,10 +63,9 @@ bpreset 0 xdut.xota.ctrl i = 1e-3 * max(0, min(1, min(time/1e-9, (10e-9 - time)/
 .nodeset v(xdut.t13)=0.5625 v(xdut.t15)=0.5875 v(xdut.t17)=0.6125 v(xdut.t19)=0.6375 v(xdut.t21)=0.6625
 .nodeset v(xdut.t23)=0.6875 v(xdut.t25)=0.7125 v(xdut.t27)=0.7375 v(xdut.t29)=0.7625
 
-* comparators at the operating point: in reset, at code 64, in conversion mode. Each SR latch is
-* bistable with ap and an precharged, and the tail and stack nodes float, so the latches are held
-* and the rest start from their reset levels; at ss_cold the operating point otherwise failed in
-* one part or another (reltol 1e-4), as it did in the trim bench.
+* comparators' SR latches held at the operating point: each is bistable while ap and an are
+* precharged. Which operating points converged at ss_cold (reltol 1e-4) changed with each small
+* change here (doc/failures.md, C1); this set converged in every part at every corner.
 .ic v(xdut.q1)=0 v(xdut.qb1)={vdd}
 .ic v(xdut.q2)=0 v(xdut.qb2)={vdd}
 .ic v(xdut.q3)=0 v(xdut.qb3)={vdd}
@@ -82,48 +80,6 @@ bpreset 0 xdut.xota.ctrl i = 1e-3 * max(0, min(1, min(time/1e-9, (10e-9 - time)/
 .ic v(xdut.q12)=0 v(xdut.qb12)={vdd}
 .ic v(xdut.q13)=0 v(xdut.qb13)={vdd}
 .ic v(xdut.q14)=0 v(xdut.qb14)={vdd}
-.nodeset v(xdut.xcmp1.xp)={vdd} v(xdut.xcmp1.xn)={vdd} v(xdut.xcmp1.ap)={vdd} v(xdut.xcmp1.an)={vdd} v(xdut.xcmp1.ckb)={vdd}
-+ v(xdut.xcmp1.ckd)=0 v(xdut.xcmp1.calb)={vdd} v(xdut.xcmp1.sq)=0 v(xdut.xcmp1.sb)=0 v(xdut.xcmp1.u4)={vdd}
-+ v(xdut.xcmp1.w4)=0 v(xdut.xcmp1.u5)={vdd} v(xdut.xcmp1.w5)=0 v(xdut.xcmp1.u6)=0 v(xdut.xcmp1.w6)={vdd}
-.nodeset v(xdut.xcmp2.xp)={vdd} v(xdut.xcmp2.xn)={vdd} v(xdut.xcmp2.ap)={vdd} v(xdut.xcmp2.an)={vdd} v(xdut.xcmp2.ckb)={vdd}
-+ v(xdut.xcmp2.ckd)=0 v(xdut.xcmp2.calb)={vdd} v(xdut.xcmp2.sq)=0 v(xdut.xcmp2.sb)=0 v(xdut.xcmp2.u4)={vdd}
-+ v(xdut.xcmp2.w4)=0 v(xdut.xcmp2.u5)={vdd} v(xdut.xcmp2.w5)=0 v(xdut.xcmp2.u6)=0 v(xdut.xcmp2.w6)={vdd}
-.nodeset v(xdut.xcmp3.xp)={vdd} v(xdut.xcmp3.xn)={vdd} v(xdut.xcmp3.ap)={vdd} v(xdut.xcmp3.an)={vdd} v(xdut.xcmp3.ckb)={vdd}
-+ v(xdut.xcmp3.ckd)=0 v(xdut.xcmp3.calb)={vdd} v(xdut.xcmp3.sq)=0 v(xdut.xcmp3.sb)=0 v(xdut.xcmp3.u4)={vdd}
-+ v(xdut.xcmp3.w4)=0 v(xdut.xcmp3.u5)={vdd} v(xdut.xcmp3.w5)=0 v(xdut.xcmp3.u6)=0 v(xdut.xcmp3.w6)={vdd}
-.nodeset v(xdut.xcmp4.xp)={vdd} v(xdut.xcmp4.xn)={vdd} v(xdut.xcmp4.ap)={vdd} v(xdut.xcmp4.an)={vdd} v(xdut.xcmp4.ckb)={vdd}
-+ v(xdut.xcmp4.ckd)=0 v(xdut.xcmp4.calb)={vdd} v(xdut.xcmp4.sq)=0 v(xdut.xcmp4.sb)=0 v(xdut.xcmp4.u4)={vdd}
-+ v(xdut.xcmp4.w4)=0 v(xdut.xcmp4.u5)={vdd} v(xdut.xcmp4.w5)=0 v(xdut.xcmp4.u6)=0 v(xdut.xcmp4.w6)={vdd}
-.nodeset v(xdut.xcmp5.xp)={vdd} v(xdut.xcmp5.xn)={vdd} v(xdut.xcmp5.ap)={vdd} v(xdut.xcmp5.an)={vdd} v(xdut.xcmp5.ckb)={vdd}
-+ v(xdut.xcmp5.ckd)=0 v(xdut.xcmp5.calb)={vdd} v(xdut.xcmp5.sq)=0 v(xdut.xcmp5.sb)=0 v(xdut.xcmp5.u4)={vdd}
-+ v(xdut.xcmp5.w4)=0 v(xdut.xcmp5.u5)={vdd} v(xdut.xcmp5.w5)=0 v(xdut.xcmp5.u6)=0 v(xdut.xcmp5.w6)={vdd}
-.nodeset v(xdut.xcmp6.xp)={vdd} v(xdut.xcmp6.xn)={vdd} v(xdut.xcmp6.ap)={vdd} v(xdut.xcmp6.an)={vdd} v(xdut.xcmp6.ckb)={vdd}
-+ v(xdut.xcmp6.ckd)=0 v(xdut.xcmp6.calb)={vdd} v(xdut.xcmp6.sq)=0 v(xdut.xcmp6.sb)=0 v(xdut.xcmp6.u4)={vdd}
-+ v(xdut.xcmp6.w4)=0 v(xdut.xcmp6.u5)={vdd} v(xdut.xcmp6.w5)=0 v(xdut.xcmp6.u6)=0 v(xdut.xcmp6.w6)={vdd}
-.nodeset v(xdut.xcmp7.xp)={vdd} v(xdut.xcmp7.xn)={vdd} v(xdut.xcmp7.ap)={vdd} v(xdut.xcmp7.an)={vdd} v(xdut.xcmp7.ckb)={vdd}
-+ v(xdut.xcmp7.ckd)=0 v(xdut.xcmp7.calb)={vdd} v(xdut.xcmp7.sq)=0 v(xdut.xcmp7.sb)=0 v(xdut.xcmp7.u4)={vdd}
-+ v(xdut.xcmp7.w4)=0 v(xdut.xcmp7.u5)={vdd} v(xdut.xcmp7.w5)=0 v(xdut.xcmp7.u6)=0 v(xdut.xcmp7.w6)={vdd}
-.nodeset v(xdut.xcmp8.xp)={vdd} v(xdut.xcmp8.xn)={vdd} v(xdut.xcmp8.ap)={vdd} v(xdut.xcmp8.an)={vdd} v(xdut.xcmp8.ckb)={vdd}
-+ v(xdut.xcmp8.ckd)=0 v(xdut.xcmp8.calb)={vdd} v(xdut.xcmp8.sq)=0 v(xdut.xcmp8.sb)=0 v(xdut.xcmp8.u4)={vdd}
-+ v(xdut.xcmp8.w4)=0 v(xdut.xcmp8.u5)={vdd} v(xdut.xcmp8.w5)=0 v(xdut.xcmp8.u6)=0 v(xdut.xcmp8.w6)={vdd}
-.nodeset v(xdut.xcmp9.xp)={vdd} v(xdut.xcmp9.xn)={vdd} v(xdut.xcmp9.ap)={vdd} v(xdut.xcmp9.an)={vdd} v(xdut.xcmp9.ckb)={vdd}
-+ v(xdut.xcmp9.ckd)=0 v(xdut.xcmp9.calb)={vdd} v(xdut.xcmp9.sq)=0 v(xdut.xcmp9.sb)=0 v(xdut.xcmp9.u4)={vdd}
-+ v(xdut.xcmp9.w4)=0 v(xdut.xcmp9.u5)={vdd} v(xdut.xcmp9.w5)=0 v(xdut.xcmp9.u6)=0 v(xdut.xcmp9.w6)={vdd}
-.nodeset v(xdut.xcmp10.xp)={vdd} v(xdut.xcmp10.xn)={vdd} v(xdut.xcmp10.ap)={vdd} v(xdut.xcmp10.an)={vdd} v(xdut.xcmp10.ckb)={vdd}
-+ v(xdut.xcmp10.ckd)=0 v(xdut.xcmp10.calb)={vdd} v(xdut.xcmp10.sq)=0 v(xdut.xcmp10.sb)=0 v(xdut.xcmp10.u4)={vdd}
-+ v(xdut.xcmp10.w4)=0 v(xdut.xcmp10.u5)={vdd} v(xdut.xcmp10.w5)=0 v(xdut.xcmp10.u6)=0 v(xdut.xcmp10.w6)={vdd}
-.nodeset v(xdut.xcmp11.xp)={vdd} v(xdut.xcmp11.xn)={vdd} v(xdut.xcmp11.ap)={vdd} v(xdut.xcmp11.an)={vdd} v(xdut.xcmp11.ckb)={vdd}
-+ v(xdut.xcmp11.ckd)=0 v(xdut.xcmp11.calb)={vdd} v(xdut.xcmp11.sq)=0 v(xdut.xcmp11.sb)=0 v(xdut.xcmp11.u4)={vdd}
-+ v(xdut.xcmp11.w4)=0 v(xdut.xcmp11.u5)={vdd} v(xdut.xcmp11.w5)=0 v(xdut.xcmp11.u6)=0 v(xdut.xcmp11.w6)={vdd}
-.nodeset v(xdut.xcmp12.xp)={vdd} v(xdut.xcmp12.xn)={vdd} v(xdut.xcmp12.ap)={vdd} v(xdut.xcmp12.an)={vdd} v(xdut.xcmp12.ckb)={vdd}
-+ v(xdut.xcmp12.ckd)=0 v(xdut.xcmp12.calb)={vdd} v(xdut.xcmp12.sq)=0 v(xdut.xcmp12.sb)=0 v(xdut.xcmp12.u4)={vdd}
-+ v(xdut.xcmp12.w4)=0 v(xdut.xcmp12.u5)={vdd} v(xdut.xcmp12.w5)=0 v(xdut.xcmp12.u6)=0 v(xdut.xcmp12.w6)={vdd}
-.nodeset v(xdut.xcmp13.xp)={vdd} v(xdut.xcmp13.xn)={vdd} v(xdut.xcmp13.ap)={vdd} v(xdut.xcmp13.an)={vdd} v(xdut.xcmp13.ckb)={vdd}
-+ v(xdut.xcmp13.ckd)=0 v(xdut.xcmp13.calb)={vdd} v(xdut.xcmp13.sq)=0 v(xdut.xcmp13.sb)=0 v(xdut.xcmp13.u4)={vdd}
-+ v(xdut.xcmp13.w4)=0 v(xdut.xcmp13.u5)={vdd} v(xdut.xcmp13.w5)=0 v(xdut.xcmp13.u6)=0 v(xdut.xcmp13.w6)={vdd}
-.nodeset v(xdut.xcmp14.xp)={vdd} v(xdut.xcmp14.xn)={vdd} v(xdut.xcmp14.ap)={vdd} v(xdut.xcmp14.an)={vdd} v(xdut.xcmp14.ckb)={vdd}
-+ v(xdut.xcmp14.ckd)=0 v(xdut.xcmp14.calb)={vdd} v(xdut.xcmp14.sq)=0 v(xdut.xcmp14.sb)=0 v(xdut.xcmp14.u4)={vdd}
-+ v(xdut.xcmp14.w4)=0 v(xdut.xcmp14.u5)={vdd} v(xdut.xcmp14.w5)=0 v(xdut.xcmp14.u6)=0 v(xdut.xcmp14.w6)={vdd}
 
 * phase-1 state of the clocks at the operating point
 .nodeset v(xdut.phi1)={vdd} v(xdut.phi1b)=0 v(xdut.phi1e)={vdd} v(xdut.phi1eb)=0 v(xdut.phi2)=0

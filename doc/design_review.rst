@@ -86,8 +86,12 @@ Severity is *blocking* where a binding row or the stage's function fails without
      - ``tests/test_top_wiring.py`` checks the top's comparator taps, trim bits and cal
        selects; the engine's bench with the measured trim sign and the recorded calibration
        run come with the engine.
-     - ``tests/test_top_wiring.py`` passes on the top and fails on miswired copies; the rest
-       is not built yet (``signoff/pending``).
+     - ``tests/test_top_wiring.py`` passes on the top and fails on miswired copies. The
+       engine (``rtl/cal_engine.sv``) passes its Icarus bench (97 checks, bench ``logic``)
+       against behavioural comparators whose trim sign (codes above 64 raise the trip point)
+       and step (1.9 to 2.3 mV) are those of the transistor trim bench; its planted fault, the
+       SAR keeping a bit on q = 0, gives 41 failures. The model and the recorded transistor
+       calibration are not built yet (``signoff/pending``).
    * - DR10
      - The common-mode loop's margin was not budgeted.
      - blocking
@@ -115,9 +119,11 @@ Severity is *blocking* where a binding row or the stage's function fails without
      - blocking
      - The stage decks run at the configuration's reltol of 1e-4 (at 1e-3 the runs stopped at
        clock edges and the residue moved by up to 0.31 mV), and the stage has 9.6 pF of supply
-       decoupling. The operating point starts the comparators from their reset state (latches
-       held, inner nodes set), which let it converge in every part at every corner. The nine
-       attempts are in ``doc/failures.md``.
+       decoupling. The operating point holds the comparators' SR latches in one state (``.ic``),
+       each bistable while ap and an are precharged, and starts the ladder taps and clocks from
+       their levels (``.nodeset``); with these the transient's operating point converged in every
+       part at every corner. Which sets converged changed with small changes at ss_cold, so the
+       CI's runs are the check. The eleven attempts are in ``doc/failures.md``.
      - Rows ``residue_error``, ``function`` and ``select_margin`` at ss_cold, every part:
        README, results.
    * - C2
@@ -178,7 +184,10 @@ Severity is *blocking* where a binding row or the stage's function fails without
      - The flow's bound from the comparators to the selects is already missed.
      - major
      - Bound at 1.5 ns; the decks simulate the decoder netlist that the flow times.
-     - Not built yet: comes with the flow (``signoff/pending``).
+     - ``flow/run.sh`` (bench ``flow``) routes the logic with ``set_max_delay 1.5`` from q to
+       the selects: the slowest select path, q[8] to fb[2], takes about 1.21 ns at the slow
+       corner (setup slack 0.29 ns). The decks still simulate the decoder synthesised alone,
+       not the flow's netlist (``signoff/pending``, flow_netlist).
    * - N5
      - A layout fault can be caught by a missing node rather than by its figure.
      - major

@@ -1,0 +1,34 @@
+# Stage logic on the stock flow
+
+export DESIGN_NAME = stage_logic
+export PLATFORM    = ihp-sg13g2
+
+FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
+PROJECT_DIR := $(patsubst %/,%,$(dir $(FLOW_DIR)))
+
+# Read the SystemVerilog with slang
+export SYNTH_HDL_FRONTEND = slang
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/mcs_decoder.sv \
+                       $(PROJECT_DIR)/rtl/cal_engine.sv \
+                       $(PROJECT_DIR)/rtl/stage_logic.sv
+export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+
+# Repair at both corners
+export CORNERS = slow fast
+export HOLD_SLACK_MARGIN = 0.1
+
+# Floorplan
+export CORE_UTILIZATION = 30
+export CORE_ASPECT_RATIO = 1
+export PLACE_DENSITY = 0.5
+
+# Clock tree: Liberty's fanout limit of 8 binds it too
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# Tracks on the cells' grid, and routing layers
+export MAKE_TRACKS = $(WORK_HOME)/make_tracks.tcl
+export FASTROUTE_TCL = $(WORK_HOME)/fastroute.tcl
+
+# Fill without decap cells
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

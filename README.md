@@ -72,8 +72,36 @@ code at clk's rise.
 | phi2e, phi2eb | out | the next stage's sampling clock and its complement |
 | vdd, vss | supply | 1.08 to 1.32 V |
 
-The calibration engine that drives the trims is not built yet (`signoff/pending`): the conversion
-decks tie every trim to code 64 and every cal pin low.
+### Calibration
+
+The calibration engine (`rtl/cal_engine.sv`) trims the comparators one at a time after you raise
+cal_start. A two-flop synchroniser and an edge flop find cal_start's rise; comparator k then gets
+cal_sel[k] (its inputs tied to its own taps) for one settling clock and seven SAR clocks, MSB first:
+the trim is set at clk's rise, the comparator decides at clk's fall, and the engine keeps the bit
+when q is 1 and clears it when q is 0. After comparator 14 it raises cal_done. The whole search takes
+115 clocks from cal_start's rise to cal_done, 11.5 us at 10 MHz. A new rise of cal_start starts again
+from code 64 for every comparator; rst_n low aborts to the reset state (every trim 64, cal_sel and
+cal_done low). If you hold cal_start high through reset, a calibration starts as soon as rst_n rises.
+
+`rtl/stage_logic.sv` is the top of the logic, with these ports:
+
+| port | direction | what it is |
+|---|---|---|
+| clk, rst_n | in | the stage clock, and reset (active low, asynchronous) |
+| cal_start | in | a rise starts a calibration |
+| q[14:1] | in | the comparators' outputs |
+| fb[8:1], selp[8:1], seln[8:1], selcm[8:1] | out | each capacitor's select: feedback, +vref, -vref, common mode |
+| code[3:0] | out | the stage code L, registered at clk's rise |
+| trim[14:1][6:0] | out | each comparator's trim code, 64 after reset |
+| cal_sel[14:1] | out | ties comparator k's inputs to its taps while it is trimmed |
+| cal_done | out | high once every comparator is trimmed |
+
+The engine is checked in Icarus (`signoff sim signoff/mbark_stage.toml logic`): 97 checks against
+fourteen behavioural comparators with typed offsets of up to 80 mV and steps of 1.9 to 2.3 mV,
+which stand in for the real-number model until it is built. A second cal_start, a reset in the
+middle of a calibration and conversions after it are among them. The reset test (`reset`) counts
+the logic outputs still unknown after reset. The conversion decks keep the engine idle: every trim
+at code 64 and every cal pin low, tied to the rails.
 
 ## Results
 
@@ -122,6 +150,14 @@ The trim bench also prints the offset difference between conversion and cal mode
 (`trim.mode_difference_mv`, not a row), 1.63 mV at most, of which about half a step is the designed
 half unit. The residue is judged against 8 vin - D vref with vin and vref read at the stage's pins,
 where vref reads 0.3975 V at tt (DR1).
+
+The comparators see the input through their cal mux and sampler TGs, which read 150 to 310 kohm near
+0.5 to 0.6 V at ss_cold, so near Nyquist they decide on a slightly later input than the array
+samples. The sine deck run at ss_cold (`signoff sim signoff/mbark_stage.toml sine --corner ss_cold
+--at part=1` and `part=2`, not in CI, whose function_typical row is at tt) gave no bad conversion in
+16 judged conversions. Its worst decision fell 12.1 mV outside the decided code's input interval
+(-62.4 mV taken as code 5, near the sine's steepest point). With the trimmed offset on top (4.1 mV
+at most in the trim bench) that is about 16 mV, inside the 25 mV that the redundancy allows.
 
 ### Drawn core
 
@@ -218,6 +254,7 @@ Run the unit tests and the whole sign-off run on every configuration (the test c
 | `make trim-sweep` | one comparator's offset against its trim code at ss_cold, ss_hot and ff_cold, and `doc/trim_sweep.png` |
 | `make crossings` | each block's shortest bench at the crossings of the ranges |
 | `make offset-windup` | the staircase at ss_hot with a 4 mV OTA input offset, on a patched copy |
+| `make flow` | the logic through the stock OpenROAD flow to a routed design under `build/flow/`, with its slack at the slow and fast corners |
 
 ## Folders
 
@@ -225,10 +262,11 @@ Run the unit tests and the whole sign-off run on every configuration (the test c
 |---|---|
 | `circuit/` | one SPICE block a file, and the top |
 | `layout/` | one Magic script a drawn block, and the plot script |
-| `rtl/` | the decoder in SystemVerilog |
-| `benches/` | ngspice decks; the residue and sine decks share `stage_harness.sp` |
+| `rtl/` | the logic in SystemVerilog: decoder, calibration engine and their top `stage_logic` |
+| `benches/` | ngspice decks (the residue and sine decks share `stage_harness.sp`), and the Icarus benches of the logic under `benches/logic/` |
+| `flow/` | the OpenROAD flow's configuration, constraints and script |
 | `crossings/` | the configuration and script of `make crossings` |
-| `mbark/` | Python: residue measurement, trim search and sweep, decoder netlist writer |
+| `mbark/` | Python: residue, DNL and SNDR measurement, trim search and sweep, decoder netlist writer, logic bench runner |
 | `signoff/` | the configurations, the locked limits copy and the open items |
 | `tests/` | unit tests, `cases/` written here, `fixtures/` typed from elsewhere, `faults/` planted patches |
 | `doc/` | design failures, the review table and the plots |

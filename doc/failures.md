@@ -222,17 +222,26 @@ broke down everywhere rather than a fault of the supply itself. The attempts, ea
    corners ran. The operating point converged in every ss_cold part at reltol 1e-3, which the
    transient cannot use (attempt 5); setting up the operating point apart from the transient's
    tolerance is the next step.
-9. The comparators start the operating point from their reset state, as the trim bench's do: each
-   SR latch held (`.ic` q = 0, qb = vdd) and the inner nodes set to their reset levels at code 64
-   (`.nodeset`). With ap and an precharged each latch is bistable and the tail and stack nodes
-   float, so the operating point had to find one of two states in 14 latches from a symmetric start;
-   which runs converged changed with the solver and with small changes to the comparator. The latch
-   states alone let ss_cold part 3 converge with the default solver and run to its end (0.084 %FS,
-   no bad conversion, `signoff sim signoff/mbark_stage.toml residue --corner ss_cold --at part=3`),
-   but with KLU three of the four ss_cold parts still failed. With the inner nodes set too, the
-   operating point converged in all 16 residue parts and both sine parts at their corners, with
-   KLU. A 1 Gohm from the CMFB's floating ctrl node to vbn did not help (two of four ss_cold parts
-   failed with it) and is not used.
+9. The comparators started the operating point from their reset state, as the trim bench's do:
+   each SR latch held (`.ic` q = 0, qb = vdd) and the inner nodes set to their reset levels at code
+   64 (`.nodeset`). With ap and an precharged each latch is bistable and the tail and stack nodes
+   float. The latch states alone let ss_cold part 3 converge with the default solver and run to its
+   end (0.084 %FS, no bad conversion, `signoff sim signoff/mbark_stage.toml residue --corner ss_cold
+   --at part=3`), and ss_hot part 4, which had not finished in 80 minutes in the CI run, ran in 77 s
+   a conversion. With the inner nodes set too and KLU, plain operating points converged in all 16
+   residue parts and both sine parts; but the transient's own operating point, which also holds the
+   `.ic` nodes, failed at ss_cold part 1 in the clean-clone CI run at commit f66d8ad, while the other
+   15 parts ran. With node sets in place of the `.ic` lines, parts 3 and 4 failed instead. A 1 Gohm
+   from the CMFB's floating ctrl node to vbn failed two of four parts. Which start converged changed
+   with every small change: Newton from a cold start is not a method that the corner can rely on.
+10. A transient operating point with every source ramped up over 100 ns and run to 300 ns
+   (`optran 0 0 0 1n 300n 100n`, no Newton from a cold start) converged in all 18 runs, but it
+   left the stage in a wrong state: the residue error read 12.7 %FS at tt part 1 and 39 %FS at
+   ss_cold part 1, at half the supply current, so it was not taken.
+11. The latches held (`.ic`) without the inner node sets, with the ladder's and the clocks' node
+   sets and KLU: the transient's own operating point (each deck run to its first time point,
+   which reproduced the CI run's failure at ss_cold part 1 with the inner node sets) converged in
+   all 16 residue parts and both sine parts at their corners. This is the harness now.
 
 **CI over its time and CPU budget (C3, N1; open).** Symptom: the first cut's clean-clone CI took 36
 minutes on 8 cores and 205 CPU-minutes, at 43 s of CPU a conversion at tt and 72 s at ss_cold, with
@@ -251,8 +260,7 @@ slowest corner and 20 minutes at most for any one run. Cause: about 2,400 PSP tr
    part 17 to 27 minutes, one part at ss_hot more than an hour. What is left: the operating point set
    up apart from the transient (C1), so that KLU (28 % less) can come back; fewer devices in the
    decoder's level count (about 300 of its 718 transistors); and the helpers' share of the cores.
-5. KLU is back, now that the operating point starts the comparators from their reset state (C1,
-   attempt 9). Side by side on a loaded machine, ss_cold part 3 took 71 s of CPU a conversion with
+5. KLU is back (C1, attempts 9 and 11). Side by side on a loaded machine, ss_cold part 3 took 71 s of CPU a conversion with
    KLU against 101 s with the default solver, with the same residue error to 2e-6 %FS (0.084281 against
    0.084279 %FS), and ss_hot part 4 took 70 s against 77 s. About 92 % of the time is still device
    evaluation (ss_cold part 3: 556 of 605 s, 28,159 iterations of 2,422 PSP transistors, 853
