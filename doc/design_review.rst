@@ -157,12 +157,11 @@ Severity is *blocking* where a binding row or the stage's function fails without
        over the first 10 ns (``bpreset`` in ``benches/stage_harness.sp``).
      - The preset acts in the first 10 ns of the first phi1, because the operating point with
        the CMFB loop closed had no solution at ss_cold. At tt, the residue errors of parts 1 to 4
-       against the same inputs in the whole 31-conversion record differ by at most 0.108 mV in a
-       part's first judged conversion (part 4; 0.085 and 0.064 mV in parts 2 and 3) and by at
-       most 0.029 mV after it (README, start-up). The record ran with the default solver and the
-       parts with KLU; part 1's first two conversions, whose history is the record's, agree to
-       1 uV. The review's other way out, a first judged conversion within 0.1 mV of a long
-       warm-up, is missed by 8 uV in part 4; the preset is the fix taken. From a cold start
+       (clean-clone CI run at commit 9879b3f) against the same inputs in one whole 31-conversion
+       record differ by at most 0.107 mV in a part's first judged conversion (part 4; 0.076,
+       0.064 and 0.012 mV in parts 2, 3 and 1) and by at most 0.029 mV after it (README,
+       start-up). The review's other way out, a first judged conversion within 0.1 mV of a long
+       warm-up, is missed by 7 uV in part 4; the preset is the fix taken. From a cold start
        without the preset the first cut needed about seven conversions.
    * - N1
      - At 43 to 72 s a conversion the CPU budget cannot close.

@@ -45,11 +45,12 @@ the OTA's switched-capacitor CMFB then settles over the first conversions: from 
 output common mode took about seven conversions to come within 5 mV of 0.6 V (first cut, one run of 7
 conversions at tt). Give the stage at least that many clocks before you use its residue. The decks
 preset the CMFB's stored charge at start-up instead (`bpreset` in `benches/stage_harness.sp`), so
-every record needs one warm-up conversion. How close that comes to a long warm-up: at tt, each part's
-residue errors against the same inputs in the whole 31-conversion record (`signoff sim
-signoff/mbark_stage.toml residue --corner tt --at part=0`, against `--at part=1` to `4`) differ by
-at most 0.108 mV in a part's first judged conversion (part 4 at +285 mV; 0.085 mV in part 2, 0.064
-mV in part 3, none in part 1, whose history is the record's) and by at most 0.029 mV after it.
+every record needs one warm-up conversion. How close that comes to a long warm-up: at tt, the
+residue errors of the four parts in the clean-clone CI run at commit 9879b3f differ from those of
+the same inputs in one whole 31-conversion record (`signoff sim signoff/mbark_stage.toml residue
+--corner tt --at part=0`, the same circuit, its operating point found with the default solver) by
+at most 0.107 mV in a part's first judged conversion (part 4 at +285 mV; 0.076 mV in part 2,
+0.064 mV in part 3, 0.012 mV in part 1) and by at most 0.029 mV after it.
 
 Each period of the 10 MHz clock has two phases. While clk is high (phi1) the array samples the input
 and the OTA's outputs are reset to vcm. At clk's fall the top-plate switches open first (phi1e, the
@@ -106,7 +107,7 @@ at code 64 and every cal pin low, tied to the rails.
 ## Results
 
 The figures below come from one clean-clone run of `.ci/run` (`make test`, which runs
-`signoff run` on every configuration in `signoff/`) at commit 264504a, on 8 cores. "tt" is 1.2 V and
+`signoff run` on every configuration in `signoff/`) at commit 9879b3f, on 8 cores. "tt" is 1.2 V and
 27 C. The other corners are ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C).
 "worst" is the worst of the four corners, of the four parts of the residue staircase, and of the 8
 fixed-seed mismatch samples for the trim rows. The OTA and the capacitor array are simulated from
@@ -116,17 +117,21 @@ with their reasons in `signoff/pending`.
 
 | row | limit | at tt | worst (where) | netlist | status |
 |---|---|---|---|---|---|
-| residue_error (`residue.error_pct_fs`) | <= 0.3 %FS | 0.157 | 0.165 (ss_cold part 1) | OTA and array extracted | open: ss_cold part 3 and ss_hot part 4 have no figure |
+| residue_error (`residue.error_pct_fs`) | <= 0.3 %FS | 0.158 | 0.165 (ss_cold part 1) | OTA and array extracted | met |
 | ota_gain (`loop.a0_db`) | >= 76 dB | 86.9 | 82.8 (ss_hot) | OTA extracted | met |
 | ota_pm (`loop.pm_deg`) | >= 60 deg | 69.6 | 67.3 (ff_cold) | OTA and array extracted | met |
-| comp_offset_trimmed (`trim.offset_after_mv`) | <= 6 mV | 4.13 | 7.13 (ss_hot sample 3) | schematic | open: 1 of 32 runs |
+| comp_offset_trimmed (`trim.offset_after_mv`) | <= 6 mV | 2.81 | 4.06 (ff_cold sample 2) | schematic | met |
 | dnl, sndr, agreement, and their stretch rows | see the limits file | - | - | model | open: model not built |
 | power (`sine.power_mw`) | <= 3.6 mW | 0.96 | tt only | OTA and array extracted | met |
 | function_typical (`sine.bad_conversions`) | 0 | 0 | tt only | OTA and array extracted | met |
-| function (`residue.bad_conversions`) | 0 | 0 | 0 | OTA and array extracted | open: ss_cold part 3 and ss_hot part 4 have no figure |
+| function (`residue.bad_conversions`) | 0 | 0 | 0 | OTA and array extracted | met |
 | cmfb_pm (`loop.cm_pm_deg`) | >= 45 deg | 73.4 | 71.8 (ff_cold) | OTA and array extracted | met |
 | startup (`startup.settle_us`) | <= 2 us | 0 | 0.15 (ss_hot) | schematic | met |
-| logic_bench, logic_reset, flow rows | 0, >= 0 ns | - | - | - | open: not built |
+| logic_bench (`logic.failures`) | 0 | 0 | no corners | RTL in Icarus, behavioural comparators | met |
+| logic_reset (`reset.unknown_outputs`) | 0 | 0 | no corners | RTL in Icarus | met |
+| flow_setup (`flow.setup_slack_ns`) | >= 0 ns | - | 0.291 (slow corner, q[8] to fb[2]) | routed logic | met |
+| flow_hold (`flow.hold_slack_ns`) | >= 0 ns | - | 0.115 (fast corner) | routed logic | met |
+| flow_violations (`flow.violations`) | 0 | - | 0 (both corners) | routed logic | met |
 | comp_offset_untrimmed (`trim.offset_before_mv`) | printed | 52.5 | 61.5 (ss_hot sample 7) | schematic | printed |
 
 The project's own rows, from the same run:
@@ -138,7 +143,7 @@ The project's own rows, from the same run:
 | phi2_after_phi1 (`clkgen.phi2_gap_ns`, DR4) | >= 1 ns | 3.02 | 2.04 (ff_cold) | schematic | met |
 | phi2e_lead (`clkgen.phi2e_lead_ns`) | >= 0.2 ns | 0.47 | 0.32 (ff_cold) | schematic | met |
 | settling_window (`clkgen.settle_window_ns`) | >= 40 ns | 46.9 | 45.4 (ss_hot) | schematic | met |
-| select_margin (`residue.select_margin_ns`, DR4) | >= 0.3 ns | 1.68 | 1.14 (ss_cold part 2) | OTA and array extracted | open: ss_cold part 3 and ss_hot part 4 have no figure |
+| select_margin (`residue.select_margin_ns`, DR4) | >= 0.3 ns | 1.69 | 1.13 (ss_cold part 2) | OTA and array extracted | met |
 | feedback_factor (`loop.feedback_db`, DR5) | 17 to 22 dB | 20.1 | 20.3 (ff_cold) | OTA and array extracted | met |
 | input_switch_ron (`switch.input_kohm`, DR7) | <= 2 kohm | 0.29 | 1.81 (ss_cold) | schematic | met |
 | dac_switch_ron (`switch.dac_kohm`) | <= 5 kohm | 1.22 | 3.82 (ss_cold) | schematic | met |
@@ -225,11 +230,22 @@ offset after trim was at most 1.56 mV. The whole-stage decks are not run at the 
 
 ### Simulation time
 
-The stage decks run at the configuration's reltol of 1e-4 (`doc/failures.md` gives why). In the
-clean-clone run above, on 8 cores with eight stage runs side by side, a conversion took 114 to 232 s
-of CPU, a residue part 17 to 27 minutes (ss_hot part 4 had not finished after 80 minutes and gave no figure), a sine part 10 to 15 minutes and a
-trim run 45 to 131 s. The unit tests took 85 s. The whole `.ci/run` took 83 minutes and 352 CPU-minutes (`time`). This misses the
-budget of 30 minutes on 8 cores, 150 CPU-minutes and 20 minutes a run (open, `doc/failures.md`).
+The stage decks run at the configuration's reltol of 1e-4 with KLU (`doc/failures.md` gives why).
+In the clean-clone run above, on 8 cores with up to eight stage runs side by side, a conversion took
+53 to 68 s of CPU (each run's `cpu_s_per_conversion`), and every one of the 18 stage runs finished.
+The whole `.ci/run` took 33 minutes and 204 CPU-minutes (`/usr/bin/time`). This misses the budget
+of 30 minutes on 8 cores and 150 CPU-minutes, at about 2.5 times the plan's 25 s a conversion (open,
+`signoff/pending` ci_budget, `doc/failures.md`).
+
+### Logic timing
+
+`flow/run.sh` (bench `flow`, `make flow`) takes `stage_logic` through the kit's stock OpenROAD flow
+to a routed block (691 cells after synthesis, 129 of them flip-flops) and times it at the kit's slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) Liberty corners with a 5 % derate and a 10 MHz clock. The bound of 1.5 ns from
+the comparator outputs to the selects holds with 0.29 ns to spare at the slow corner (q[8] to fb[2],
+about 1.21 ns). The decks still simulate the decoder synthesised on its own (`build/mcs_decoder.sp`),
+not the flow's netlist (`signoff/pending`, flow_netlist). One flow run took about 3 minutes on one
+core.
 
 ## Running it
 

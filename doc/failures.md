@@ -269,6 +269,9 @@ slowest corner and 20 minutes at most for any one run. Cause: about 2,400 PSP tr
    taken: the kit's MOS models are known to stop with "timestep too small" without gear, and it was
    tried on one part only. What is left is the device count: the decoder's level count as a
    thermometer encoder (about 170 transistors less), and the comparators' 66 transistors each.
+   In the clean-clone CI run at commit 9879b3f a conversion took 53 to 68 s of CPU, and the whole
+   `.ci/run` 33 minutes and 204 CPU-minutes on 8 cores (against 38 minutes and 217 CPU-minutes at
+   commit f66d8ad, whose runs used the inner node sets).
 
 **Trimmed offset above 6 mV at ss_cold (fixed by the 7-bit trim).** Symptom: 14.4 mV in sample 7 at ss_cold, 2 of the
 32 runs above 6 mV (the trim bench of the whole run; 4.1 mV at tt, 3.9 at ss_hot, 5.9 at ff_cold).
