@@ -86,3 +86,9 @@ crossings: logic layout
 .PHONY: flow
 flow:
 	flow/run.sh
+
+# datasheet plots from the last sign-off run of the stage (run make test or signoff run first)
+.PHONY: datasheet-plots
+datasheet-plots:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) -m mbark.datasheet_plots build/signoff/mbark_stage doc

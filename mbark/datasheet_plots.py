@@ -1,0 +1,142 @@
+"""Datasheet plots from a sign-off run of the stage"""
+
+import csv
+import glob
+import os
+import re
+import sys
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+COLORS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:green", "ff_cold": "tab:purple"}
+OFFSETS = re.compile(r"^trim: offsets (at code 64|after the SAR) \(mV\): (.+)$")
+
+
+class PlotError(RuntimeError):
+    """A run folder without the records a plot needs."""
+
+
+def say(*words):
+    print("datasheet plots:", *words, file=sys.stderr, flush=True)
+
+
+def read_residue(run, corner):
+    """Every judged conversion of the residue staircase at one corner, over its four parts."""
+    points = []
+    files = sorted(glob.glob(os.path.join(run, "spec", "residue", f"{corner}_part_*", "residue_points.csv")))
+    if len(files) != 4:
+        raise PlotError(f"{corner}: {len(files)} residue parts in {run}, not 4")
+    for path in files:
+        with open(path, newline="") as handle:
+            for row in csv.DictReader(handle):
+                points.append((float(row["vin_v"]), float(row["residue_v"]), float(row["vref_v"]),
+                               int(row["code"]), float(row["error_mv"])))
+    if not points:
+        raise PlotError(f"{corner}: no residue points")
+    return sorted(points)
+
+
+def read_offsets(run, corner):
+    """Offsets of the fourteen comparators at code 64 and after the SAR, every sample (mV)."""
+    before, after = [], []
+    logs = sorted(glob.glob(os.path.join(run, "spec", "trim", f"{corner}_sample_*", "command.log")))
+    if not logs:
+        raise PlotError(f"{corner}: no trim runs in {run}")
+    for path in logs:
+        found = {}
+        with open(path) as handle:
+            for line in handle:
+                match = OFFSETS.match(line.strip())
+                if match:
+                    found[match.group(1)] = [float(item.split(":")[1]) for item in match.group(2).split()]
+        if len(found) != 2 or any(len(values) != 14 for values in found.values()):
+            raise PlotError(f"{path}: offsets before and after the SAR not both found for 14 comparators")
+        before += found["at code 64"]
+        after += found["after the SAR"]
+    return before, after
+
+
+def plot_residue(run, target):
+    # read every corner first, so a missing record fails before any drawing
+    records = {corner: read_residue(run, corner) for corner in CORNERS}
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import numpy as np
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(5.2, 5.4), sharex=True,
+                                          gridspec_kw={"height_ratios": [3, 2]})
+    # ideal transfer at tt: 8 vin - D vref, D from the ideal thresholds
+    vref = records["tt"][0][2]
+    vin = np.linspace(-0.4, 0.4, 2001)
+    thresholds = (2 * np.arange(1, 15) - 15) * vref / 16
+    level = np.searchsorted(thresholds, vin)
+    upper.plot(1e3 * vin, 1e3 * (8 * vin - (level - 7) * vref), color="0.7", lw=1, label="ideal")
+    for corner in CORNERS:
+        points = records[corner]
+        say(f"{corner}: {len(points)} conversions")
+        upper.plot([1e3 * p[0] for p in points], [1e3 * p[1] for p in points], "o", ms=3,
+                   color=COLORS[corner], label=corner)
+        lower.plot([1e3 * p[0] for p in points], [p[4] for p in points], "o-", ms=3, lw=0.8,
+                   color=COLORS[corner])
+    upper.set_ylabel("residue (mV)")
+    upper.set_title("Residue beside each code transition (transistors)")
+    upper.legend(fontsize=7, ncol=5, loc="lower center")
+    upper.grid(alpha=0.3)
+    limit = 0.003 * 800
+    for sign in (-1, 1):
+        lower.axhline(sign * limit, color="0.5", ls="--", lw=0.8)
+    lower.set_ylabel("error (mV)")
+    lower.set_xlabel("differential input (mV)")
+    lower.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+    plt.close(figure)
+
+
+def plot_offsets(run, target):
+    # read every corner first, so a missing record fails before any drawing
+    records = {corner: read_offsets(run, corner) for corner in CORNERS}
+
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axes = plt.subplots(1, 2, figsize=(6.4, 3.0), sharey=True)
+    for corner in CORNERS:
+        before, after = records[corner]
+        say(f"{corner}: {len(before)} comparator offsets")
+        axes[0].hist(before, bins=range(-70, 71, 5), histtype="step", color=COLORS[corner], label=corner)
+        axes[1].hist(after, bins=[x / 2 for x in range(-14, 15)], histtype="step", color=COLORS[corner])
+    axes[0].set_title("at code 64 (untrimmed)", fontsize=9)
+    axes[1].set_title("after the trim search", fontsize=9)
+    for axis in axes:
+        axis.set_xlabel("offset (mV)")
+        axis.grid(alpha=0.3)
+    axes[1].axvline(-6, color="0.5", ls="--", lw=0.8)
+    axes[1].axvline(6, color="0.5", ls="--", lw=0.8)
+    axes[0].set_ylabel("comparators")
+    axes[0].legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(target, dpi=90)
+    plt.close(figure)
+
+
+def main(argv):
+    if len(argv) != 3:
+        print("usage: python3 -m mbark.datasheet_plots RUN_FOLDER DOC_FOLDER", file=sys.stderr)
+        return 2
+    run, doc = argv[1], argv[2]
+    try:
+        for name, draw in (("datasheet_residue.png", plot_residue), ("datasheet_offsets.png", plot_offsets)):
+            target = os.path.join(doc, name)
+            draw(run, target)
+            say(f"wrote {target}, {os.path.getsize(target) // 1024} kB")
+    except (PlotError, OSError, ValueError, KeyError) as error:
+        say(f"FAILED: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -106,6 +106,9 @@ at code 64 and every cal pin low, tied to the rails.
 
 ## Results
 
+The datasheet, `doc/datasheet.md`, gives the pins, operating conditions, modes and the
+performance over the corners, with plots.
+
 The figures below come from one clean-clone run of `.ci/run` (`make test`, which runs
 `signoff run` on every configuration in `signoff/`) at commit 9879b3f, on 8 cores. "tt" is 1.2 V and
 27 C. The other corners are ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C).
@@ -270,6 +273,7 @@ Run the unit tests and the whole sign-off run on every configuration (the test c
 | `make trim-sweep` | one comparator's offset against its trim code at ss_cold, ss_hot and ff_cold, and `doc/trim_sweep.png` |
 | `make crossings` | each block's shortest bench at the crossings of the ranges |
 | `make offset-windup` | the staircase at ss_hot with a 4 mV OTA input offset, on a patched copy |
+| `make datasheet-plots` | the datasheet's residue and offset plots from the last sign-off run of the stage |
 | `make flow` | the logic through the stock OpenROAD flow to a routed design under `build/flow/`, with its slack at the slow and fast corners |
 
 ## Folders
@@ -285,4 +289,4 @@ Run the unit tests and the whole sign-off run on every configuration (the test c
 | `mbark/` | Python: residue, DNL and SNDR measurement, trim search and sweep, decoder netlist writer, logic bench runner |
 | `signoff/` | the configurations, the locked limits copy and the open items |
 | `tests/` | unit tests, `cases/` written here, `fixtures/` typed from elsewhere, `faults/` planted patches |
-| `doc/` | design failures, the review table and the plots |
+| `doc/` | the datasheet, design failures, the review table and the plots |
