@@ -99,7 +99,7 @@ cal_done low). If you hold cal_start high through reset, a calibration starts as
 
 The engine is checked in Icarus (`signoff sim signoff/mbark_stage.toml logic`): 97 checks against
 fourteen behavioural comparators with typed offsets of up to 80 mV and steps of 1.9 to 2.3 mV,
-which stand in for the real-number model until it is built. A second cal_start, a reset in the
+which stand in for the real-number model until its bench gives it the transistors' parameters. A second cal_start, a reset in the
 middle of a calibration and conversions after it are among them. The reset test (`reset`) counts
 the logic outputs still unknown after reset. The conversion decks keep the engine idle: every trim
 at code 64 and every cal pin low, tied to the rails.
@@ -124,7 +124,7 @@ with their reasons in `signoff/pending`.
 | ota_gain (`loop.a0_db`) | >= 76 dB | 86.9 | 82.8 (ss_hot) | OTA extracted | met |
 | ota_pm (`loop.pm_deg`) | >= 60 deg | 69.6 | 67.3 (ff_cold) | OTA and array extracted | met |
 | comp_offset_trimmed (`trim.offset_after_mv`) | <= 6 mV | 2.81 | 4.06 (ff_cold sample 2) | schematic | met |
-| dnl, sndr, agreement, and their stretch rows | see the limits file | - | - | model | open: model not built |
+| dnl, sndr, agreement, and their stretch rows | see the limits file | - | - | model | open: the model's bench is not built |
 | power (`sine.power_mw`) | <= 3.6 mW | 0.96 | tt only | OTA and array extracted | met |
 | function_typical (`sine.bad_conversions`) | 0 | 0 | tt only | OTA and array extracted | met |
 | function (`residue.bad_conversions`) | 0 | 0 | 0 | OTA and array extracted | met |
@@ -250,6 +250,26 @@ about 1.21 ns). The decks still simulate the decoder synthesised on its own (`bu
 not the flow's netlist (`signoff/pending`, flow_netlist). One flow run took about 3 minutes on one
 core.
 
+### Model
+
+`model/mbark_stage_model.sv` is a real-number SystemVerilog model of the stage, with an ideal 7-bit
+back end (`model/backend_model.sv`) that makes 10-bit codes (code = 64 D + back-end code + 448). It
+samples onto eight unit capacitors a side, each with its own error, takes its selects from the
+decoder itself (`rtl/mcs_decoder.sv`), solves each summing node's charge with the commutated
+feedback capacitor, and carries finite gain, single-pole settling, comparator offsets with their
+trim, a static offset and gain error for each sign of D, and seeded noise. Its parameters are still
+its defaults: the bench that takes them from transistor block runs is not built yet
+(`signoff/pending`). `python3 -m pytest -q tests/test_model.py` (in the unit tests) checks it in
+Icarus:
+
+| check | result |
+|---|---|
+| ideal ramp, 32 hits a code | every code present, worst DNL 0.000 LSB |
+| -1 dBFS sine near Nyquist, 4096 points | SNDR 60.95 dB, the ideal 10-bit quantiser's |
+| one unit capacitor 1 % large | DNL of +-0.16 LSB at the transitions it switches, as the charge equations predict (+-16 e) |
+| every comparator off by 20 mV / by 40 mV | no DNL change / 166 missing codes |
+| A0 = 80 dB, beta = 0.105 | gain error 0.0952 % against 1/(A0 beta) = 0.0953 % |
+
 ## Running it
 
 You need the `signoff` command (the project's sign-off tool, installed on the machine), ngspice,
@@ -283,6 +303,7 @@ Run the unit tests and the whole sign-off run on every configuration (the test c
 | `circuit/` | one SPICE block a file, and the top |
 | `layout/` | one Magic script a drawn block, and the plot script |
 | `rtl/` | the logic in SystemVerilog: decoder, calibration engine and their top `stage_logic` |
+| `model/` | the real-number SystemVerilog model of the stage, its ideal 7-bit back end and its Icarus bench |
 | `benches/` | ngspice decks (the residue and sine decks share `stage_harness.sp`), and the Icarus benches of the logic under `benches/logic/` |
 | `flow/` | the OpenROAD flow's configuration, constraints and script |
 | `crossings/` | the configuration and script of `make crossings` |

@@ -11,8 +11,8 @@ sets at power-up, so the flash's offsets stay well inside the stage's redundancy
 
 This is a first cut of the datasheet. Every figure in it comes from transistor-level runs: the OTA
 and the capacitor array from their extracted layouts (capacitance only), the rest from schematics.
-The real-number model is not built yet, so the DNL, SNDR and model-agreement figures, and their
-plots, are missing (`signoff/pending`).
+The real-number model (`model/`) runs only at default parameters so far; its bench, which gives
+the DNL, SNDR and model-agreement figures and their plots, is not built yet (`signoff/pending`).
 
 ## Pins
 

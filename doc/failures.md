@@ -260,23 +260,24 @@ slowest corner and 20 minutes at most for any one run. Cause: about 2,400 PSP tr
    part 17 to 27 minutes, one part at ss_hot more than an hour. What is left: the operating point set
    up apart from the transient (C1), so that KLU (28 % less) can come back; fewer devices in the
    decoder's level count (about 300 of its 718 transistors); and the helpers' share of the cores.
-5. KLU is back (C1, attempts 9 and 11). Side by side on a loaded machine, ss_cold part 3 took 71 s of CPU a conversion with
-   KLU against 101 s with the default solver, with the same residue error to 2e-6 %FS (0.084281 against
-   0.084279 %FS), and ss_hot part 4 took 70 s against 77 s. About 92 % of the time is still device
-   evaluation (ss_cold part 3: 556 of 605 s, 28,159 iterations of 2,422 PSP transistors, 853
-   accepted and 224 rejected time points a conversion). Trapezoidal integration took another 25 %
-   off (53 s a conversion, 624 time points) and moved the residues by up to 11 uV, but it was not
-   taken: the kit's MOS models are known to stop with "timestep too small" without gear, and it was
-   tried on one part only. What is left is the device count: the decoder's level count as a
-   thermometer encoder (about 170 transistors less), and the comparators' 66 transistors each.
-   In the clean-clone CI run at commit 9879b3f a conversion took 53 to 68 s of CPU, and the whole
-   `.ci/run` 33 minutes and 204 CPU-minutes on 8 cores (against 38 minutes and 217 CPU-minutes at
-   commit f66d8ad, whose runs used the inner node sets).
+5. KLU is back (C1, attempts 9 and 11). Side by side on a loaded machine, ss_cold part 3 took 71 s
+   of CPU a conversion with KLU against 101 s with the default solver, with the same residue error
+   to 2e-6 %FS (0.084281 against 0.084279 %FS), and ss_hot part 4 took 70 s against 77 s. About 92 %
+   of the time is still device evaluation (ss_cold part 3: 556 of 605 s, 28,159 iterations of 2,422
+   PSP transistors, 853 accepted and 224 rejected time points a conversion). Trapezoidal integration
+   took another 25 % off (53 s a conversion, 624 time points) and moved the residues by up to 11 uV,
+   but it was not taken: the kit's MOS models are known to stop with "timestep too small" without
+   gear, and it was tried on one part only. What is left is the device count: the decoder's level
+   count as a thermometer encoder (about 170 transistors less), and the comparators' 66 transistors
+   each. In the clean-clone CI run at commit 9879b3f a conversion took 53 to 68 s of CPU, and the
+   whole `.ci/run` 33 minutes and 204 CPU-minutes on 8 cores (against 38 minutes and 217 CPU-minutes
+   at commit f66d8ad, whose runs used the inner node sets).
 
-**Trimmed offset above 6 mV at ss_cold (fixed by the 7-bit trim).** Symptom: 14.4 mV in sample 7 at ss_cold, 2 of the
-32 runs above 6 mV (the trim bench of the whole run; 4.1 mV at tt, 3.9 at ss_hot, 5.9 at ff_cold).
-Cause: at ss_cold the 6-bit trim spans +-48 mV while untrimmed offsets reach 64 mV, so the search
-saturates. The plan's rule for a step spread above 2 (2.3 measured) calls for a seventh bit.
+**Trimmed offset above 6 mV at ss_cold (fixed by the 7-bit trim).** Symptom: 14.4 mV in sample 7 at
+ss_cold, 2 of the 32 runs above 6 mV (the trim bench of the whole run; 4.1 mV at tt, 3.9 at ss_hot,
+5.9 at ff_cold). Cause: at ss_cold the 6-bit trim spans +-48 mV while untrimmed offsets reach 64 mV,
+so the search saturates. The plan's rule for a step spread above 2 (2.3 measured) calls for a
+seventh bit.
 
 ## Drawn core
 
