@@ -178,7 +178,9 @@ Severity is *blocking* where a binding row or the stage's function fails without
      - The model without the stage's static errors cannot meet the agreement row.
      - blocking
      - The model carries an offset and a gain error for each sign of D.
-     - Not built yet: comes with the model (``signoff/pending``).
+     - ``model/mbark_stage_model.sv`` carries them, and ``tests/test_model.py`` checks that
+       they are applied exactly. Their values from block runs at each corner, and the agreement
+       bench that needs them, are not built yet (``signoff/pending``).
    * - N4
      - The flow's bound from the comparators to the selects is already missed.
      - major

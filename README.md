@@ -116,7 +116,9 @@ The figures below come from one clean-clone run of `.ci/run` (`make test`, which
 fixed-seed mismatch samples for the trim rows. The OTA and the capacitor array are simulated from
 their extracted layouts (capacitance only), and everything else from its schematic with junction
 areas and estimated wire loads. Rows that are not met, or whose part is not built yet, are listed
-with their reasons in `signoff/pending`.
+with their reasons in `signoff/pending`. A later clean-clone run at commit 4495000 (32 minutes, 205
+CPU-minutes) gave the same figures to within 0.0005 %FS of residue error and 0.3 ps of select
+margin: the runs repeat closely, but not to the last digit.
 
 | row | limit | at tt | worst (where) | netlist | status |
 |---|---|---|---|---|---|
