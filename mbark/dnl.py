@@ -40,14 +40,20 @@ def read_column(path):
     return np.array(values)
 
 
+def numeric_column(values, what, empty):
+    """One non-empty column of numbers, or a MeasurementError naming 'what'."""
+    values = np.asarray(values)
+    if values.ndim != 1:
+        raise MeasurementError(f"{what} must be one column, got shape {values.shape}")
+    if values.size == 0:
+        raise MeasurementError(empty)
+    if values.dtype.kind not in "iuf":
+        raise MeasurementError(f"{what} must be numbers, got {values.dtype}")
+    return values
+
+
 def check_codes(codes, bits=BITS):
-    codes = np.asarray(codes)
-    if codes.ndim != 1:
-        raise MeasurementError(f"codes must be one column, got shape {codes.shape}")
-    if codes.size == 0:
-        raise MeasurementError("no codes")
-    if codes.dtype.kind not in "iuf":
-        raise MeasurementError(f"codes must be numbers, got {codes.dtype}")
+    codes = numeric_column(codes, "codes", "no codes")
     if codes.dtype.kind == "f":
         if np.isnan(codes).any():
             raise MeasurementError(f"code {int(np.flatnonzero(np.isnan(codes))[0])} is NaN")

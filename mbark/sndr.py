@@ -5,7 +5,7 @@ import sys
 
 import numpy as np
 
-from mbark.dnl import read_column, say
+from mbark.dnl import numeric_column, read_column, say
 from mbark.residue import MeasurementError
 
 BITS = 10
@@ -43,14 +43,7 @@ def coherent_frequency(target, rate, samples):
 
 
 def check_record(record):
-    record = np.asarray(record)
-    if record.ndim != 1:
-        raise MeasurementError(f"record must be one column, got shape {record.shape}")
-    if record.size == 0:
-        raise MeasurementError("empty record")
-    if record.dtype.kind not in "iuf":
-        raise MeasurementError(f"record must be numbers, got {record.dtype}")
-    record = record.astype(float)
+    record = numeric_column(record, "record", "empty record").astype(float)
     bad = np.flatnonzero(~np.isfinite(record))
     if bad.size:
         raise MeasurementError(f"sample {int(bad[0])} is {record[bad[0]]}")
