@@ -62,7 +62,9 @@ Severity is *blocking* where a binding row or the stage's function fails without
      - The agree bench can compare residues of different codes.
      - major
      - The model is given each point's decided code and vref at the pins.
-     - Not built yet: the agree bench comes with the model (``signoff/pending``).
+     - The model takes a given level as well as deciding one (``convert_at`` in
+       ``model/mbark_stage_model.sv``, checked in ``tests/test_model.py``); the agree bench
+       itself is not built yet (``signoff/pending``).
    * - DR7
      - Transmission gates barely conduct at mid-rail at ss_cold, 1.08 V.
      - blocking
@@ -132,7 +134,8 @@ Severity is *blocking* where a binding row or the stage's function fails without
      - blocking
      - The 7-bit trim of DR2.
      - Rows ``comp_offset_trimmed`` and ``comp_offset_untrimmed``, 8 samples at each of the
-       four corners: README, results.
+       four corners: 4.06 mV at worst after trim (ff_cold), 61.5 mV before (clean-clone CI run
+       at commit 9879b3f; README, results).
    * - C3
      - CI takes 205 CPU-minutes with ss_cold unfinished; a conversion costs 43 s of CPU at tt
        and 72 s at ss_cold.

@@ -238,8 +238,10 @@ offset after trim was at most 1.56 mV. The whole-stage decks are not run at the 
 The stage decks run at the configuration's reltol of 1e-4 with KLU (`doc/failures.md` gives why).
 In the clean-clone run above, on 8 cores with up to eight stage runs side by side, a conversion took
 53 to 68 s of CPU (each run's `cpu_s_per_conversion`), and every one of the 18 stage runs finished.
-The whole `.ci/run` took 33 minutes and 204 CPU-minutes (`/usr/bin/time`). This misses the budget
-of 30 minutes on 8 cores and 150 CPU-minutes, at about 2.5 times the plan's 25 s a conversion (open,
+The whole `.ci/run` took 33 minutes and 204 CPU-minutes (`/usr/bin/time`); the final clean clone
+beside the project at commit 5684fbe (`CI=true HOME=$(mktemp -d) bash .ci/run`, lock compared) took
+37 minutes and 230 CPU-minutes on a machine shared with other work. This misses the budget of 30
+minutes on 8 cores and 150 CPU-minutes, at about 2.5 times the plan's 25 s a conversion (open,
 `signoff/pending` ci_budget, `doc/failures.md`).
 
 ### Logic timing

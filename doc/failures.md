@@ -279,6 +279,11 @@ ss_cold, 2 of the 32 runs above 6 mV (the trim bench of the whole run; 4.1 mV at
 so the search saturates. The plan's rule for a step spread above 2 (2.3 measured) calls for a
 seventh bit.
 
+**Crossings runs shared one folder.** Symptom: the first `make crossings` printed no figure for 6
+of its 30 runs ("another run is using build/signoff/crossings.sim.trim"). Cause: runs of one bench
+side by side wrote to signoff's default folder. Fix: each run has its own `--out` folder; the second
+run gave all 30.
+
 ## Drawn core
 
 **Capacitor array's ratio error near its budget.** Symptom: the first draw gave 0.31 mV of residue
