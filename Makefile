@@ -15,10 +15,10 @@ all: stage
 stage: logic layout
 	signoff sim $(CONFIG) sine --corner $(CORNER)
 
-# decoder synthesised to kit cells, written as a SPICE subcircuit
-logic: build/mcs_decoder.sp
+# decoder synthesised to kit cells: a SPICE subcircuit for the decks, the same cells in Verilog for the flow
+logic: build/mcs_decoder.sp build/mcs_decoder_syn.v
 
-build/mcs_decoder.sp: rtl/mcs_decoder.sv mbark/logic_netlist.py
+build/mcs_decoder.sp build/mcs_decoder_syn.v &: rtl/mcs_decoder.sv mbark/logic_netlist.py
 	$(PYTHON) -m mbark.logic_netlist
 
 # drawn core: Magic scripts write build/layout/NAME.gds
@@ -82,9 +82,10 @@ clean:
 crossings: logic layout
 	crossings/run.sh
 
-# stage logic through the stock OpenROAD flow, to a routed design under build/flow
+# stage logic through the stock OpenROAD flow, to a routed design under build/flow; the decoder's
+# cells come from make logic
 .PHONY: flow
-flow:
+flow: logic
 	flow/run.sh
 
 # datasheet plots from the last sign-off run of the stage (run make test or signoff run first)
@@ -92,3 +93,12 @@ flow:
 datasheet-plots:
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) -m mbark.datasheet_plots build/signoff/mbark_stage doc
+
+# the whole calibration on transistors at tt, entered from conversion mode, and its codes against
+# the trim bench's at the same models (a recorded run, not in CI)
+.PHONY: calibration-run
+calibration-run: logic
+	signoff sim $(CONFIG) trim --corner tt --samples 0 --out build/calibration/trim_nominal
+	signoff sim $(CONFIG) calibration --corner tt --out build/calibration/run
+	$(PYTHON) -m mbark.calibration_run table build/calibration/trim_nominal/spec/trim/tt/command.log \
+	  build/calibration/run/spec/calibration/tt/command.log build/calibration/table.md

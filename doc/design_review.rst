@@ -62,9 +62,12 @@ Severity is *blocking* where a binding row or the stage's function fails without
      - The agree bench can compare residues of different codes.
      - major
      - The model is given each point's decided code and vref at the pins.
-     - The model takes a given level as well as deciding one (``convert_at`` in
-       ``model/mbark_stage_model.sv``, checked in ``tests/test_model.py``); the agree bench
-       itself is not built yet (``signoff/pending``).
+     - The agree bench (``mbark/agree.py``, ``benches/agree.sp``, ``model/agree_tb.sv``) runs
+       the whole stage at 10 mV beside each of the 14 transitions, both signs, in four parts at
+       tt, and gives the model each point's vin and vref at the pins and the transistors'
+       decided level (``convert_at``); the model's own flash code is printed apart as
+       ``agree.code_mismatches``, and a point whose decided code is not clean stops the bench.
+       ``tests/test_agree.py`` checks the comparison. Row ``agreement``: README, results.
    * - DR7
      - Transmission gates barely conduct at mid-rail at ss_cold, 1.08 V.
      - blocking
@@ -90,10 +93,13 @@ Severity is *blocking* where a binding row or the stage's function fails without
        run come with the engine.
      - ``tests/test_top_wiring.py`` passes on the top and fails on miswired copies. The
        engine (``rtl/cal_engine.sv``) passes its Icarus bench (97 checks, bench ``logic``)
-       against behavioural comparators whose trim sign (codes above 64 raise the trip point)
-       and step (1.9 to 2.3 mV) are those of the transistor trim bench; its planted fault, the
-       SAR keeping a bit on q = 0, gives 41 failures. The model and the recorded transistor
-       calibration are not built yet (``signoff/pending``).
+       against the model's comparators, whose trim sign (codes above 64 raise the trip point)
+       is the transistors'; its planted fault, the SAR keeping a bit on q = 0, gives 41
+       failures. The model bench measures the trim step and its sign on the transistor
+       comparator at each of its corners (+1.83 mV a code at ss_hot, +1.30 at ss_cold) and runs
+       the engine's search on every draw; the planted circuit fault
+       ``tests/faults/trim_msb_wrong_side.patch`` (bit 6 on the other x node) makes it read
+       -6.44 mV a code, and the dnl row falls to 0 %. CALIBRATION_RUN_PLACEHOLDER
    * - DR10
      - The common-mode loop's margin was not budgeted.
      - blocking
@@ -182,16 +188,29 @@ Severity is *blocking* where a binding row or the stage's function fails without
      - blocking
      - The model carries an offset and a gain error for each sign of D.
      - ``model/mbark_stage_model.sv`` carries them, and ``tests/test_model.py`` checks that
-       they are applied exactly. Their values from block runs at each corner, and the agreement
-       bench that needs them, are not built yet (``signoff/pending``).
+       they are applied exactly. The agree bench measures them in its own run of the whole stage
+       at tt (one warm-up and four conversions at +-0.19 and +-0.21 V, D = +-4, 15 mV from any
+       transition; ``benches/agree_static.sp``), fitted against the model's own residue there, and
+       prints the agreement with and without them (``agree.residue_diff_pct_fs`` and
+       ``agree.residue_diff_nostatic_pct_fs``). Once the input was read ahead of the sampling edge
+       (``doc/failures.md``), the four parts gave 0.014 to 0.018 %FS with the terms and 0.015 to
+       0.028 without, so at tt the bare model also meets the row; README, results. The model
+       bench runs them at zero (README, model).
    * - N4
      - The flow's bound from the comparators to the selects is already missed.
      - major
      - Bound at 1.5 ns; the decks simulate the decoder netlist that the flow times.
      - ``flow/run.sh`` (bench ``flow``) routes the logic with ``set_max_delay 1.5`` from q to
-       the selects: the slowest select path, q[8] to fb[2], takes about 1.21 ns at the slow
-       corner (setup slack 0.29 ns). The decks still simulate the decoder synthesised alone,
-       not the flow's netlist (``signoff/pending``, flow_netlist).
+       the selects. The decoder enters the flow as the cells that the decks simulate
+       (``build/mcs_decoder_syn.v`` and ``build/mcs_decoder.sp``, both written by ``make logic``),
+       fixed by dont_touch, and after the route ``python3 -m mbark.logic_netlist check`` fails the
+       flow unless the routed decoder has the same cells and connections (``tests/test_logic_netlist.py``
+       plants a resized cell, swapped pins, extra and missing cells). The slowest select path,
+       q[8] to selcm[7], takes 1.25 ns at the slow corner (setup slack 0.247 ns). On that netlist
+       the residue deck at ss_cold gave a select margin of 1.09 to 1.24 ns over its four parts
+       (``signoff sim signoff/mbark_stage.toml residue --corner ss_cold --at part=N`` in a copy
+       without the drawn layouts, so with the OTA and array from their schematics); the
+       clean-clone run's figures, extracted, are in the README.
    * - N5
      - A layout fault can be caught by a missing node rather than by its figure.
      - major

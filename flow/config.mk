@@ -6,12 +6,16 @@ export PLATFORM    = ihp-sg13g2
 FLOW_DIR := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 PROJECT_DIR := $(patsubst %/,%,$(dir $(FLOW_DIR)))
 
-# Read the SystemVerilog with slang
+# Read the SystemVerilog with slang. The decoder comes as the kit cells that the decks simulate
+# (make logic); its keep_hierarchy keeps them whole through synthesis.
 export SYNTH_HDL_FRONTEND = slang
-export VERILOG_FILES = $(PROJECT_DIR)/rtl/mcs_decoder.sv \
+export VERILOG_FILES = $(PROJECT_DIR)/build/mcs_decoder_syn.v \
                        $(PROJECT_DIR)/rtl/cal_engine.sv \
                        $(PROJECT_DIR)/rtl/stage_logic.sv
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
+
+# Fix the decoder's cells and nets (dont_touch) before the floorplan
+export PRE_FLOORPLAN_TCL = $(WORK_HOME)/keep_decoder.tcl
 
 # Repair at both corners
 export CORNERS = slow fast

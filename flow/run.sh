@@ -16,6 +16,16 @@ fail() { log "FAILED: $*"; exit 1; }
 
 [ -f "$flow_home/Makefile" ] || fail "no flow at $flow_home"
 
+# Take the decoder's cells from make logic, as the decks simulate them
+decoder_spice=$root/build/mcs_decoder.sp
+decoder_cells=$root/build/mcs_decoder_syn.v
+for file in "$decoder_spice" "$decoder_cells"; do
+  [ -f "$file" ] || fail "no ${file#$root/}: run make logic first"
+  for source in "$root/rtl/mcs_decoder.sv" "$root/mbark/logic_netlist.py"; do
+    [ "$file" -nt "$source" ] || fail "${file#$root/} is older than ${source#$root/}: run make logic"
+  done
+done
+
 # Start from an empty work folder
 rm -rf "$work"
 mkdir -p "$work"
@@ -36,6 +46,38 @@ set_global_routing_layer_adjustment Metal2-Metal5 0.3
 set_routing_layers -signal Metal2-Metal5
 EOF
 
+# Fix the decoder before the floorplan removes or resizes anything: its cells, and every net
+# they drive or read but the shared clk and rst_n, which the clock tree and the reset fanout buffer.
+# The cells on clk or rst_n (the code register) stay free: the resizer stops (RSZ-3006) when it
+# must buffer a net before a fixed load. The check after the route still holds their kind and nets.
+cat > keep_decoder.tcl <<'EOF'
+set cells 0
+set free 0
+set nets 0
+foreach inst [[ord::get_db_block] getInsts] {
+  if {![string match "decoder/*" [$inst getName]]} { continue }
+  set shared 0
+  foreach iterm [$inst getITerms] {
+    set net [$iterm getNet]
+    if {$net eq "NULL" || [$net getSigType] ne "SIGNAL"} { continue }
+    if {[$net getName] in {clk rst_n}} {
+      set shared 1
+    } elseif {![$net isDoNotTouch]} {
+      $net setDoNotTouch 1
+      incr nets
+    }
+  }
+  if {$shared} {
+    incr free
+  } else {
+    $inst setDoNotTouch 1
+    incr cells
+  }
+}
+if {$cells == 0} { error "no decoder cells to fix" }
+puts "decoder fixed: $cells cells and $nets nets; $free cells on clk or rst_n left free"
+EOF
+
 # Run synthesis to detailed routing
 log "synthesis to routing on $cores core(s), log in build/flow/flow.log"
 if ! make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
@@ -49,6 +91,76 @@ fi
 drc=$(python3 -c 'import json, sys; print(json.load(open(sys.argv[1]))["detailedroute__route__drc_errors"])' \
       "$logs/5_2_route.json") || fail "no rule count in the route's metrics"
 [[ $drc =~ ^[0-9]+$ ]] || fail "route rule count unreadable ('$drc')"
+
+# List the routed decoder's cells, pins and nets; trace each net back through one-input cells
+cat > decoder_dump.tcl <<'EOF'
+read_db $::env(ROUTED)
+proc inside {inst} { string match "decoder/*" [$inst getName] }
+proc trace {net} {
+  set via {}
+  for {set step 0} {$step < 64} {incr step} {
+    foreach bterm [$net getBTerms] {
+      if {[$bterm getIoType] eq "INPUT"} { return [list [$bterm getName] $via] }
+    }
+    set driver ""
+    foreach iterm [$net getITerms] {
+      if {[$iterm isOutputSignal]} { set driver [$iterm getInst] }
+    }
+    if {$driver eq ""} { return [list "?" $via] }
+    if {[inside $driver]} { return [list "-" $via] }
+    set inputs {}
+    foreach iterm [$driver getITerms] {
+      if {[$iterm isInputSignal]} { lappend inputs $iterm }
+    }
+    if {[llength $inputs] != 1 || [[lindex $inputs 0] getNet] eq "NULL"} { return [list "?" $via] }
+    lappend via [[$driver getMaster] getName]
+    set net [[lindex $inputs 0] getNet]
+  }
+  return [list "?" $via]
+}
+set out [open $::env(DUMP) w]
+set nets [dict create]
+foreach inst [[ord::get_db_block] getInsts] {
+  if {![inside $inst]} { continue }
+  set name [string range [$inst getName] [string length "decoder/"] end]
+  puts $out "cell $name [[$inst getMaster] getName]"
+  foreach iterm [$inst getITerms] {
+    if {[$iterm getSigType] in {POWER GROUND}} { continue }
+    set net [$iterm getNet]
+    set pin [[$iterm getMTerm] getName]
+    if {$net eq "NULL"} {
+      puts $out "pin $name $pin -"
+    } else {
+      puts $out "pin $name $pin [$net getName]"
+      dict set nets [$net getName] $net
+    }
+  }
+}
+dict for {name net} $nets {
+  set ports {}
+  foreach bterm [$net getBTerms] { lappend ports [$bterm getName] }
+  set outside 0
+  foreach iterm [$net getITerms] {
+    if {![inside [$iterm getInst]]} { incr outside }
+  }
+  lassign [trace $net] root via
+  set ports [expr {[llength $ports] ? [join $ports ,] : "-"}]
+  set via [expr {[llength $via] ? [join $via ,] : "-"}]
+  puts $out "net $name ports $ports root $root via $via outside $outside"
+}
+close $out
+EOF
+
+# Check that the routed decoder is the one the decks simulate
+log "decoder: routed cells against build/mcs_decoder.sp"
+if ! ROUTED=$results/5_route.odb DUMP=$work/decoder_cells.txt \
+     openroad -exit -no_init -threads 1 decoder_dump.tcl > decoder_dump.log 2>&1; then
+  tail -n 20 decoder_dump.log >&2
+  fail "decoder: the cell list stopped"
+fi
+grep -E "^\[ERROR" decoder_dump.log >&2 && fail "decoder: the cell list reported errors"
+(cd "$root" && python3 -m mbark.logic_netlist check "$work/decoder_cells.txt" "$decoder_spice") \
+  || fail "decoder: the routed cells are not the decks' netlist"
 
 # Time the routed design at one corner
 cat > report.tcl <<'EOF'
@@ -67,6 +179,8 @@ read_spef $::env(CORNER).spef
 # Keep the worst paths and the limit violators
 report_checks -path_delay max -group_path_count 3 -digits 4 > $::env(CORNER)_setup.rpt
 report_checks -path_delay min -group_path_count 3 -digits 4 > $::env(CORNER)_hold.rpt
+report_checks -path_delay max -from [get_ports {q[*]}] -to [get_ports {fb[*] selp[*] seln[*] selcm[*]}] \
+  -fields {capacitance slew} -digits 4 > $::env(CORNER)_selects.rpt
 
 # The fanout count crashes (signal 11) unless a fanout report has run first.
 report_check_types -max_slew -max_capacitance -max_fanout -violators > $::env(CORNER)_limits.rpt
@@ -103,6 +217,16 @@ for corner in slow fast; do
     fail "$corner: timing stopped"
   fi
   grep -E "^\[ERROR" "${corner}_report.log" >&2 && fail "$corner: timing reported errors"
+
+  # Name the worst path from the comparators to the selects
+  path=$(awk '$1 == "Startpoint:" { from = $2 } $1 == "Endpoint:" { to = $2 }
+              $2 == "data" && $3 == "arrival" && arrival == "" { arrival = $1 }
+              $2 == "slack" { print from, to, arrival, $1; exit }' "${corner}_selects.rpt") \
+    || fail "$corner: ${corner}_selects.rpt unreadable"
+  read -r from to arrival slack <<< "$path" || true
+  [[ ${from:-} == q\[* && ${to:-} =~ ^(fb|selp|seln|selcm)\[ ]] && number "${arrival:-}" && number "${slack:-}" \
+    || fail "$corner: no path from q to the selects in ${corner}_selects.rpt"
+  log "$corner: q to selects, worst $from -> $to: $arrival ns, slack $slack ns (build/flow/${corner}_selects.rpt)"
 
   for name in setup_slack_ns hold_slack_ns max_slew max_capacitance max_fanout antenna; do
     value=$(awk -v name="$name" '$1 == "figure" && $2 == name { print $3 }' "${corner}_report.log")

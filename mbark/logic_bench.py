@@ -10,6 +10,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 RTL = ("rtl/mcs_decoder.sv", "rtl/cal_engine.sv", "rtl/stage_logic.sv")
+MODEL = ("model/mbark_stage_model.sv",)
 
 
 @dataclass(frozen=True)
@@ -17,10 +18,11 @@ class Bench:
     source: str
     top: str
     figure: str
+    models: tuple = ()
 
 
 BENCHES = {
-    "logic": Bench("benches/logic/logic_tb.sv", "logic_tb", "failures"),
+    "logic": Bench("benches/logic/logic_tb.sv", "logic_tb", "failures", MODEL),
     "reset": Bench("benches/logic/reset_tb.sv", "reset_tb", "unknown_outputs"),
 }
 
@@ -130,7 +132,7 @@ def run_bench(sources, top, figure, work, label):
 def run(name, root=ROOT, work=None):
     """Run bench name on the RTL under root; return its figure."""
     bench = BENCHES[name]
-    sources = [Path(root) / bench.source] + [Path(root) / path for path in RTL]
+    sources = [Path(root) / bench.source] + [Path(root) / path for path in RTL + bench.models]
     for source in sources:
         if not source.exists():
             raise BenchError(f"missing source {source}")

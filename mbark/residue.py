@@ -90,11 +90,16 @@ def at(time, value, t):
     return float(np.interp(t, time, value))
 
 
-def conversions(wave, vdd, first_edge, period, count):
-    """One record a conversion: input and vref at the pins where phi1e starts to fall (90 % of vdd),
-    residue where phi2e starts to fall, code register and thermometer. Both are read at the start of
-    their sampling edge: the edge itself kicks the pins (the top-plate switch feeds through the
-    array to the input, the next stage's switch to the output) after the charge is held."""
+# The top-plate switch's edge kicks the input pins from about 0.2 ns before phi1e's 90 % point
+# (0.1 mV at 0.39 V, tt), so a DC record reads its input and vref 1 ns ahead, where the pins hold
+# the applied value. A sine near Nyquist moves up to 11 mV in 1 ns, so it reads at the 90 % point.
+DC_INPUT_LEAD = 1e-9
+
+
+def conversions(wave, vdd, first_edge, period, count, input_lead=0.0):
+    """One record a conversion: input and vref at the pins input_lead before phi1e starts to fall
+    (90 % of vdd), residue where phi2e starts to fall, code register and thermometer. The residue
+    is read at the start of phi2e's edge, which kicks the output through the next stage's switch."""
     time = wave["time"]
     threshold = vdd / 2
     records = []
@@ -113,8 +118,9 @@ def conversions(wave, vdd, first_edge, period, count):
             raise MeasurementError(f"conversion {k + 1}: {len(rises)} phi2 rises before the residue is taken")
         margin = select_margin(wave, t_sample, rises[0])
 
-        vin = at(time, signal(wave, "vinp"), t_sample) - at(time, signal(wave, "vinn"), t_sample)
-        vref = at(time, signal(wave, "vrefp"), t_sample) - at(time, signal(wave, "vrefn"), t_sample)
+        t_input = t_sample - input_lead
+        vin = at(time, signal(wave, "vinp"), t_input) - at(time, signal(wave, "vinn"), t_input)
+        vref = at(time, signal(wave, "vrefp"), t_input) - at(time, signal(wave, "vrefn"), t_input)
         residue = at(time, signal(wave, "voutp"), t_residue) - at(time, signal(wave, "voutn"), t_residue)
 
         code, code_valid = 0, True
@@ -226,7 +232,8 @@ def main(argv):
         period = 1 / float(os.environ["SIGNOFF_FCLK"])
         warm, count = read_layout(os.path.join(run_dir, "run.log"))
         wave = read_wave(os.path.join(run_dir, "stage_wave.txt"))
-        records = conversions(wave, vdd, first_edge=10e-9, period=period, count=count)
+        lead = 0.0 if argv[1] == "sine" else DC_INPUT_LEAD
+        records = conversions(wave, vdd, first_edge=10e-9, period=period, count=count, input_lead=lead)
         figures, judged = summary(records[warm:])
         figures.update(offset_spread(judged))
         figures.update(simulator_cost(os.path.join(run_dir, "run.log"), count))

@@ -233,6 +233,15 @@ class Session:
         self.process.wait()
 
 
+def write_spiceinit(folder):
+    """ngspice's start-up file in folder: one thread, and the kit's compiled device models."""
+    osdi = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {osdi}/{model}.osdi" for model in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
 class Bench:
     """Comparators on one ladder, each with its own DC input sources, trim bits and null current.
 
@@ -263,11 +272,7 @@ class Bench:
         self.session.run(["destroy all", "delete all", self.saves])
 
     def write_spiceinit(self):
-        osdi = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi")
-        lines = ["set num_threads=1", "set ng_nomodcheck"]
-        lines += [f"osdi {osdi}/{model}.osdi" for model in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
-        with open(os.path.join(self.folder, ".spiceinit"), "w") as handle:
-            handle.write("\n".join(lines) + "\n")
+        write_spiceinit(self.folder)
 
     def write_deck(self, header, netlist):
         vdd = self.vdd

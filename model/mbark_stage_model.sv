@@ -20,6 +20,7 @@ module mbark_stage_model #(
 
   localparam integer CAPS = 8;
   localparam integer COMPARATORS = 14;
+  localparam integer TRIM_BITS = 7;
   localparam integer TRIM_NONE = 64;
 
   // operating values, set by the testbench
@@ -73,12 +74,66 @@ module mbark_stage_model #(
     end
   end
 
-  // Trip point of comparator k about its threshold (2k - 15) vref / 16. A positive offset lowers
-  // it and trim codes above 64 raise it, which is the sign that the calibration search assumes
-  // when it keeps a bit on q = 1. A negative step gives the opposite sign, as a slip would.
-  function real trip_point(input integer k);
-    trip_point = (2 * k - 15) * vref / 16.0 - comparator_offset[k] + (trim[k] - TRIM_NONE) * trim_step;
+  // Trip point of comparator k at a trim code, about its threshold (2k - 15) vref / 16. A positive
+  // offset lowers it and codes above 64 raise it, which is the sign that the calibration search
+  // assumes when it keeps a bit on q = 1. A negative step gives the opposite sign, as a slip would.
+  // In cal mode the bank's half unit lowers it by half a step, so the conversion-mode trip that
+  // the search leaves ends within half a step of the threshold.
+  function real trip_at(input integer k, input integer code, input bit cal);
+    trip_at = threshold(k) - comparator_offset[k] + (code - TRIM_NONE) * trim_step - (cal ? trim_step / 2.0 : 0.0);
   endfunction
+
+  function real trip_point(input integer k);
+    trip_point = trip_at(k, trim[k], 1'b0);
+  endfunction
+
+  // take one real plusarg, which must be given when required
+  task automatic take(input string key, inout real target, input bit required);
+    real given;
+    if ($value$plusargs({key, "=%g"}, given))
+      target = given;
+    else if (required)
+      $fatal(1, "mbark_stage_model: +%s= is required", key);
+  endtask
+
+  // Take the operating values given as plusargs. With required set, the circuit's values must all
+  // be given; the noise and the static terms keep their defaults when they are not.
+  task take_settings(input bit required);
+    integer seed;
+    take("vref", vref, required);
+    take("unit_cap", unit_cap, required);
+    take("top_parasitic", top_parasitic, required);
+    take("open_loop_gain", open_loop_gain, required);
+    take("loop_tau", loop_tau, required);
+    take("settling_window", settling_window, required);
+    take("trim_step", trim_step, required);
+    take("noise_rms", noise_rms, 1'b0);
+    take("offset_positive", offset_positive, 1'b0);
+    take("offset_negative", offset_negative, 1'b0);
+    take("gain_error_positive", gain_error_positive, 1'b0);
+    take("gain_error_negative", gain_error_negative, 1'b0);
+    if ($value$plusargs("noise_seed=%d", seed))
+      noise_seed = seed;
+  endtask
+
+  // Threshold of comparator k, its two ladder taps' difference
+  function real threshold(input integer k);
+    threshold = (2 * k - 15) * vref / 16.0;
+  endfunction
+
+  // Calibrate as the engine does: each comparator tied to its taps in cal mode, a SAR on its trim
+  // from the top bit, a bit kept on q = 1. With a negative step the search runs to an end.
+  task calibrate();
+    integer k, position;
+    for (k = 1; k <= COMPARATORS; k = k + 1) begin
+      trim[k] = 0;
+      for (position = TRIM_BITS - 1; position >= 0; position = position - 1) begin
+        trim[k] = trim[k] | (1 << position);
+        if (!(threshold(k) > trip_at(k, trim[k], 1'b1)))
+          trim[k] = trim[k] & ~(1 << position);
+      end
+    end
+  endtask
 
   // draw a unit Gaussian (Box-Muller)
   function real gaussian();

@@ -12,13 +12,6 @@ module model_tb;
   integer points, cycles, level, index, i, d, code, found;
   real    start, stop, amplitude, vin, residue, value;
 
-  // take one real plusarg if given
-  task automatic take(input string key, inout real target);
-    real given;
-    if ($value$plusargs({key, "=%g"}, given))
-      target = given;
-  endtask
-
   initial begin
     // let the model's variables take their defaults first
     #1;
@@ -39,18 +32,7 @@ module model_tb;
     end
 
     // set the model
-    take("vref", stage.vref);
-    take("open_loop_gain", stage.open_loop_gain);
-    take("loop_tau", stage.loop_tau);
-    take("settling_window", stage.settling_window);
-    take("trim_step", stage.trim_step);
-    take("noise_rms", stage.noise_rms);
-    take("offset_positive", stage.offset_positive);
-    take("offset_negative", stage.offset_negative);
-    take("gain_error_positive", stage.gain_error_positive);
-    take("gain_error_negative", stage.gain_error_negative);
-    if ($value$plusargs("noise_seed=%d", index))
-      stage.noise_seed = index;
+    stage.take_settings(1'b0);
     for (i = 1; i <= 8; i = i + 1) begin
       $sformat(name, "cap_p%0d=%%g", i);
       if ($value$plusargs(name, value))
@@ -77,9 +59,9 @@ module model_tb;
     level = -1;
     found = $value$plusargs("points=%d", points);
     found = $value$plusargs("level=%d", level);
-    take("start", start);
-    take("stop", stop);
-    take("amplitude", amplitude);
+    stage.take("start", start, 1'b0);
+    stage.take("stop", stop, 1'b0);
+    stage.take("amplitude", amplitude, 1'b0);
     found = $value$plusargs("cycles=%d", cycles);
     if (amplitude > 0.0 && cycles > 0)
       $display("model_tb: sine of %g V, %0d cycles in %0d points", amplitude, cycles, points);

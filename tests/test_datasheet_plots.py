@@ -59,3 +59,47 @@ def test_command_fails_on_an_empty_run(tmp_path):
     print("the command on an empty run folder exits 1")
     assert plots.main(["datasheet_plots", str(tmp_path), str(tmp_path)]) == 1
     assert not os.listdir(tmp_path)
+
+
+def write_model(folder, corner, rows, loop_rows=20):
+    path = folder / "spec" / "model" / corner
+    path.mkdir(parents=True)
+    (path / "draws.csv").write_text("draw,worst_abs_dnl_lsb,missing_codes,sndr_db,lowest_trim,highest_trim\n"
+                                    + "".join(f"{i + 1},{w},0,{s},60,70\n" for i, (w, s) in enumerate(rows)))
+    (path / "loop_gain.txt").write_text("".join(f"{10 ** (2 + i / 4):g} {60 - i} {10 ** (2 + i / 4):g} {-90 - i}\n"
+                                                for i in range(loop_rows)))
+
+
+def test_model_readers(tmp_path):
+    print("model bench files: draws with a missing end code, loop gain columns, too few rows")
+    write_model(tmp_path, "ss_hot", [(0.1 * (i % 5), 59 + i / 100) for i in range(11)] + [("inf", 20.0)])
+    worst, snd = plots.read_draws(str(tmp_path), "ss_hot")
+    assert len(worst) == 12 and worst[-1] == float("inf") and snd[1] == pytest.approx(59.01)
+    frequency, gain, phase = plots.read_loop_gain(str(tmp_path), "ss_hot")
+    assert frequency[0] == pytest.approx(100) and gain[1] == 59 and phase[2] == -92
+    write_model(tmp_path, "ss_cold", [(0.1, 59.0)] * 5, loop_rows=3)
+    with pytest.raises(plots.PlotError):
+        plots.read_draws(str(tmp_path), "ss_cold")
+    with pytest.raises(plots.PlotError):
+        plots.read_loop_gain(str(tmp_path), "ss_cold")
+    with pytest.raises(plots.PlotError):
+        plots.read_draws(str(tmp_path), "tt")
+
+
+def test_agreement_needs_four_parts(tmp_path):
+    print("agreement points of four parts read in input order; three parts fail")
+    for part in (1, 2, 3):
+        path = tmp_path / "spec" / "agree" / f"tt_part_{part}"
+        path.mkdir(parents=True)
+        (path / "agree_points.csv").write_text(
+            "point,vin_v,vref_v,code,flash,residue_v,model_v,diff_mv,model_nostatic_v,diff_nostatic_mv\n"
+            f"1,{0.1 * part},0.4,9,9,0.1,0.1002,{0.2 * part},0.1,0.0\n")
+    with pytest.raises(plots.PlotError):
+        plots.read_agreement(str(tmp_path))
+    path = tmp_path / "spec" / "agree" / "tt_part_4"
+    path.mkdir(parents=True)
+    (path / "agree_points.csv").write_text(
+        "point,vin_v,vref_v,code,flash,residue_v,model_v,diff_mv,model_nostatic_v,diff_nostatic_mv\n"
+        "1,-0.1,0.4,5,5,-0.1,-0.1,-0.5,-0.1,0.0\n")
+    points = plots.read_agreement(str(tmp_path))
+    assert [p[3] for p in points] == pytest.approx([-0.5, 0.2, 0.4, 0.6])

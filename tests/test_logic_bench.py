@@ -15,7 +15,7 @@ FAULT = ROOT / "tests/faults/sar_keeps_wrong_bit.patch"
 
 def copy_tree(destination):
     """Copy what the logic benches read, and the runner, to destination."""
-    for folder in ("rtl", "benches/logic", "mbark"):
+    for folder in ("rtl", "benches/logic", "model", "mbark"):
         shutil.copytree(ROOT / folder, destination / folder, ignore=shutil.ignore_patterns("__pycache__"))
     return destination
 

@@ -269,3 +269,20 @@ def test_cost_fails_without_its_lines(tmp_path):
 def test_cost_fails_on_a_garbled_line(tmp_path):
     with pytest.raises(residue.MeasurementError, match="garbled"):
         residue.simulator_cost(write_log(tmp_path, RUSAGE[:1] + ["Transient iterations = many"] + RUSAGE[2:]), 9)
+
+
+def test_dc_input_read_ahead_of_the_sampling_edge():
+    print("a 1 mV kick on the input pins in the last 0.2 ns before phi1e falls: read ahead, it is passed over")
+    wave = stage_wave([0.19, -0.19])
+    time = wave["time"]
+    for k in range(2):
+        edge = FIRST + k * PERIOD + 51e-9
+        kick = (time >= edge - 0.2e-9) & (time < edge + 1e-9)
+        wave["vinp"][kick] += 0.0005
+        wave["vinn"][kick] -= 0.0005
+    ahead = residue.conversions(wave, VDD, FIRST, PERIOD, 2, input_lead=residue.DC_INPUT_LEAD)
+    at_edge = residue.conversions(wave, VDD, FIRST, PERIOD, 2)
+    assert [r["vin"] for r in ahead] == pytest.approx([0.19, -0.19], abs=1e-9)
+    assert [r["vin"] - a["vin"] for r, a in zip(at_edge, ahead)] == pytest.approx([0.001, 0.001], abs=1e-6)
+    figures, _ = residue.summary(ahead)
+    assert figures["error_pct_fs"] < 1e-3

@@ -1,4 +1,4 @@
-// logic_tb: stage logic against behavioural comparators
+// logic_tb: stage logic against the model's comparators
 
 `timescale 1ns / 1ps
 
@@ -35,40 +35,48 @@ module logic_tb;
       .cal_done (cal_done)
   );
 
-  // Behavioural comparators stand in for the real-number model of the stage, which is not
-  // built yet. Their trim follows the transistor trim bench: 7 bits, code 64 for none, codes
-  // above 64 raise the trip point, a step of about 1.9 to 2.3 mV at tt and a range of about
-  // +-100 mV. Offsets are normal with sigma 35 mV and steps uniform over 1.9 to 2.3 mV, drawn
-  // once by numpy's default_rng(17) and typed in below.
+  // The model's comparators: its trip points with the trim's sign and a half unit in cal mode.
+  // The step is the model's default of 2 mV, inside the 1.3 to 3.2 mV that the model bench and
+  // the trim sweep measure over the corners. Offsets are normal with sigma 35 mV, drawn once by
+  // numpy's default_rng(17) and typed in below, in the sense that raises the trip point.
+  mbark_stage_model stage ();
+
   real offset_mv[1:14];
-  real step_mv[1:14];
 
   initial begin
-    offset_mv[1]  = 38.54;  step_mv[1]  = 1.915;
-    offset_mv[2]  = 11.85;  step_mv[2]  = 2.127;
-    offset_mv[3]  = -18.90; step_mv[3]  = 2.144;
-    offset_mv[4]  = -44.11; step_mv[4]  = 1.903;
-    offset_mv[5]  = -66.31; step_mv[5]  = 1.972;
-    offset_mv[6]  = 0.65;   step_mv[6]  = 1.966;
-    offset_mv[7]  = -28.37; step_mv[7]  = 2.085;
-    offset_mv[8]  = -30.53; step_mv[8]  = 2.127;
-    offset_mv[9]  = -7.77;  step_mv[9]  = 2.081;
-    offset_mv[10] = -1.81;  step_mv[10] = 2.268;
-    offset_mv[11] = -79.69; step_mv[11] = 2.226;
-    offset_mv[12] = 32.38;  step_mv[12] = 2.060;
-    offset_mv[13] = -70.94; step_mv[13] = 1.981;
-    offset_mv[14] = 65.09;  step_mv[14] = 2.043;
+    offset_mv[1]  = 38.54;
+    offset_mv[2]  = 11.85;
+    offset_mv[3]  = -18.90;
+    offset_mv[4]  = -44.11;
+    offset_mv[5]  = -66.31;
+    offset_mv[6]  = 0.65;
+    offset_mv[7]  = -28.37;
+    offset_mv[8]  = -30.53;
+    offset_mv[9]  = -7.77;
+    offset_mv[10] = -1.81;
+    offset_mv[11] = -79.69;
+    offset_mv[12] = 32.38;
+    offset_mv[13] = -70.94;
+    offset_mv[14] = 65.09;
+    // let the model clear its offsets first
+    #1;
+    for (int k = 1; k <= 14; k++)
+      stage.comparator_offset[k] = -offset_mv[k] / 1000.0;
   end
 
   // differential input, mV
   real vin_mv = 0.0;
 
   function automatic real threshold_mv(int k);
-    return (2 * k - 15) * 25.0;
+    return 1000.0 * stage.threshold(k);
   endfunction
 
-  function automatic real trip_mv(int k, logic [6:0] code);
-    return threshold_mv(k) + offset_mv[k] + step_mv[k] * (int'(code) - TRIM_NONE);
+  function automatic real step_mv();
+    return 1000.0 * stage.trim_step;
+  endfunction
+
+  function automatic real trip_mv(int k, logic [6:0] code, bit cal);
+    return 1000.0 * stage.trip_at(k, int'(code), cal);
   endfunction
 
   // Decide at clk fall. The cal mux needs one clock to settle, so a comparator reads its taps
@@ -78,7 +86,8 @@ module logic_tb;
 
   always @(negedge clk)
     for (int k = 1; k <= 14; k++) begin
-      decided[k] <= ((cal_sel[k] && tied[k]) ? threshold_mv(k) : vin_mv) > trip_mv(k, trim[k]);
+      decided[k] <= (cal_sel[k] && tied[k]) ? threshold_mv(k) > trip_mv(k, trim[k], 1'b1)
+                                            : vin_mv > trip_mv(k, trim[k], 1'b0);
       tied[k]    <= cal_sel[k];
     end
 
@@ -125,7 +134,7 @@ module logic_tb;
     logic [6:0] code = '0;
     for (int b = 6; b >= 0; b--) begin
       code[b] = 1'b1;
-      if (!(threshold_mv(k) > trip_mv(k, code)))
+      if (!(threshold_mv(k) > trip_mv(k, code, 1'b1)))
         code[b] = 1'b0;
     end
     return code;
@@ -217,15 +226,15 @@ module logic_tb;
       check({label, " restart"}, restarted == 1, $sformatf("%0d returns to comparator 1", restarted));
   endtask
 
-  // each trim within one step of its offset
+  // each trim within half a step of its offset in conversion mode
   task automatic check_trims(input string label);
     real residual;
     for (int k = 1; k <= 14; k++) begin
-      residual = trip_mv(k, trim[k]) - threshold_mv(k);
+      residual = trip_mv(k, trim[k], 1'b0) - threshold_mv(k);
       check($sformatf("%s trim %0d", label, k),
-            trim[k] === reference_trim(k) && residual <= 0.0 && residual > -step_mv[k],
+            trim[k] === reference_trim(k) && residual <= step_mv() / 2 && residual > -step_mv() / 2,
             $sformatf("offset %0.2f mV, code %0d, left %0.2f mV, step %0.3f mV",
-                      offset_mv[k], trim[k], residual, step_mv[k]));
+                      offset_mv[k], trim[k], residual, step_mv()));
     end
   endtask
 

@@ -1,0 +1,327 @@
+"""agree: model against transistors beside the code transitions"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from mbark.residue import (DC_INPUT_LEAD, FULL_SCALE, MeasurementError, conversions, read_layout, read_wave,
+                           simulator_cost)
+
+ROOT = Path(__file__).resolve().parents[1]
+POINTS_DECK = ROOT / "benches/agree.sp"
+STATIC_DECK = ROOT / "benches/agree_static.sp"
+DECODER = ROOT / "build/mcs_decoder.sp"
+MODEL_SOURCES = [ROOT / "model/agree_tb.sv", ROOT / "model/mbark_stage_model.sv", ROOT / "rtl/mcs_decoder.sv"]
+CELL_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+FIRST_EDGE = 10e-9
+COMPARATORS = 14
+# a compared point lies 10 mV from a transition at the nominal vref; the static points 15 mV from any
+BESIDE_LOW = 0.009
+BESIDE_HIGH = 0.011
+STATIC_CLEAR = 0.012
+# least difference of the model's residues at the two static points of one sign, volts
+STATIC_SPREAD = 0.05
+
+TROUBLE = re.compile(r"\berror\b|too small|aborted|failed", re.IGNORECASE)
+STATIC_NAMES = ("offset_positive", "gain_error_positive", "offset_negative", "gain_error_negative")
+
+
+class AgreeError(RuntimeError):
+    """A simulation, a parse or a comparison that cannot give a figure."""
+
+
+def say(*words):
+    print("agree:", *words, file=sys.stderr, flush=True)
+
+
+# ---- comparison ------------------------------------------------------------------
+
+
+def transition_distance(vin, vref):
+    """Distance of vin from the nearest of the 14 thresholds (2k - 15) vref / 16."""
+    thresholds = (2 * np.arange(1, COMPARATORS + 1) - 15) * vref / 16
+    return float(np.min(np.abs(vin - thresholds)))
+
+
+def check_points(records, beside, vref):
+    """Every point's decided code must be readable; compared points sit beside a transition,
+    static points away from every transition, both placed by the decks at the nominal vref."""
+    if not records:
+        raise AgreeError("no conversion to compare")
+    for r in records:
+        if not r["code_valid"] or r["code"] != r["high"] or r["bubble"]:
+            raise AgreeError(f"conversion {r['index']}: no clean decided code (code {r['code']}, "
+                             f"{r['high']} comparators high)")
+        distance = transition_distance(r["vin"], vref)
+        if beside and not BESIDE_LOW <= distance <= BESIDE_HIGH:
+            raise AgreeError(f"conversion {r['index']}: vin {1e3 * r['vin']:+.2f} mV is {1e3 * distance:.2f} mV "
+                             "from a nominal transition, not beside it")
+        if not beside and distance < STATIC_CLEAR:
+            raise AgreeError(f"conversion {r['index']}: vin {1e3 * r['vin']:+.2f} mV is {1e3 * distance:.2f} mV "
+                             "from a nominal transition")
+
+
+def write_model_points(path, records):
+    """One 'vin vref level' line a point, level = the transistors' decided code."""
+    with open(path, "w") as handle:
+        for r in records:
+            handle.write(f"{r['vin']:.9e} {r['vref']:.9e} {r['code']}\n")
+
+
+def read_model_results(path, records):
+    """The model's 'index level d residue flash' lines, checked against the points given."""
+    if not os.path.isfile(path):
+        raise AgreeError(f"no model results {path}")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                if len(fields) != 5:
+                    raise ValueError
+                index, level, d, flash = int(fields[0]), int(fields[1]), int(fields[2]), int(fields[4])
+                residue = float(fields[3])
+            except ValueError:
+                raise AgreeError(f"{path}:{number}: unparsed line: {line.strip()}") from None
+            if not np.isfinite(residue):
+                raise AgreeError(f"{path}:{number}: residue not finite")
+            rows.append(dict(index=index, level=level, d=d, residue=residue, flash=flash))
+    if len(rows) != len(records):
+        raise AgreeError(f"{path}: {len(rows)} results for {len(records)} points")
+    for k, (row, r) in enumerate(zip(rows, records), start=1):
+        if row["index"] != k or row["level"] != r["code"]:
+            raise AgreeError(f"{path}: result {k} is not for point {k} at code {r['code']}")
+        # the model must amplify the level it was given, as D = code - 7
+        if row["d"] != r["code"] - 7:
+            raise AgreeError(f"{path}: point {k}: model applied D = {row['d']} for code {r['code']}")
+    return rows
+
+
+def static_terms(records, model):
+    """Offset and gain error of the residue for D >= 0 and D < 0: the transistors' residue
+    against the model's residue without static terms, r = m (1 + gain_error) + offset, by least
+    squares over each sign's points."""
+    terms = {}
+    for sign, name in ((True, "positive"), (False, "negative")):
+        pairs = [(r["residue"], m["residue"]) for r, m in zip(records, model) if (r["code"] - 7 >= 0) == sign]
+        if len(pairs) < 2:
+            raise AgreeError(f"static run: {len(pairs)} points with D {'>=' if sign else '<'} 0, two needed")
+        measured, modelled = np.array(pairs).T
+        if np.ptp(modelled) < STATIC_SPREAD:
+            raise AgreeError(f"static run: the D {'>=' if sign else '<'} 0 points span "
+                             f"{1e3 * np.ptp(modelled):.1f} mV of residue, {1e3 * STATIC_SPREAD:.0f} mV needed")
+        slope, intercept = np.polyfit(modelled, measured, 1)
+        terms[f"offset_{name}"] = float(intercept)
+        terms[f"gain_error_{name}"] = float(slope - 1)
+    return terms
+
+
+def compare(records, model):
+    """Largest residue difference at the same decided code, in % of full scale, and the code
+    mismatches: points where the model's own flash decides another code. A mismatch is counted
+    apart; its residues are still compared at the transistors' code."""
+    if not records or len(records) != len(model):
+        raise AgreeError("no points to compare, or unequal lists")
+    rows = []
+    for r, m in zip(records, model):
+        if m["level"] != r["code"]:
+            raise AgreeError(f"point {r['index']}: model at code {m['level']}, transistors at {r['code']}")
+        rows.append(dict(r, model=m["residue"], diff=r["residue"] - m["residue"], flash=m["flash"],
+                         mismatch=m["flash"] != r["code"]))
+    worst = max(rows, key=lambda row: abs(row["diff"]))
+    return dict(diff_pct_fs=100 * abs(worst["diff"]) / FULL_SCALE, worst=worst,
+                mismatches=sum(row["mismatch"] for row in rows)), rows
+
+
+# ---- the model in Icarus -----------------------------------------------------------
+
+
+def compile_model(folder):
+    target = os.path.abspath(os.path.join(folder, "agree_tb.vvp"))
+    command = ["iverilog", "-g2012", "-o", target] + [str(path) for path in MODEL_SOURCES]
+    done = subprocess.run(command, capture_output=True, text=True)
+    if done.returncode != 0 or not os.path.isfile(target):
+        raise AgreeError("iverilog: " + (done.stderr.strip() or f"exit {done.returncode}"))
+    return target
+
+
+def run_model(program, folder, name, records, terms=None):
+    """The model at each point's vin, vref and decided code, with the static terms if given."""
+    points = os.path.abspath(os.path.join(folder, f"{name}_points.txt"))
+    results = os.path.abspath(os.path.join(folder, f"{name}_results.txt"))
+    write_model_points(points, records)
+    if os.path.exists(results):
+        os.remove(results)
+    command = ["vvp", "-n", program, f"+points={points}", f"+results={results}"]
+    for key, value in (terms or {}).items():
+        command.append(f"+{key}={value:.9e}")
+    done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+    if done.returncode != 0 or "FATAL" in done.stdout or "ERROR" in done.stdout:
+        raise AgreeError(f"model run {name}: " + (done.stdout + done.stderr).strip()[-400:])
+    return read_model_results(results, records)
+
+
+# ---- the transistors in ngspice ------------------------------------------------------
+
+
+def write_spiceinit(folder):
+    osdi = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {osdi}/{model}.osdi" for model in ("psp103", "psp103_nqs", "r3_cmc", "mosvar")]
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def cell_includes(netlist):
+    """The kit's standard cells, unless the cells netlist defines those of the decoder already.
+
+    A command bench's netlist holds only the cells that it lists, and the decoder netlist that the
+    harness includes is made of the kit's standard cells."""
+    defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.MULTILINE | re.IGNORECASE))
+    used = set(re.findall(r"\b(sg13g2_\w+)\s*$", DECODER.read_text(), re.MULTILINE))
+    if not used or used <= defined:
+        return []
+    return [os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), CELL_SPICE)]
+
+
+def write_deck(folder, source, header, netlist):
+    """The bench's deck with the corner's header and the cells after its title line."""
+    lines = Path(source).read_text().splitlines()
+    includes = [f".include {header}", f".include {netlist}"]
+    includes += [f".include {path}" for path in cell_includes(netlist)]
+    deck = os.path.join(folder, Path(source).name)
+    with open(deck, "w") as handle:
+        handle.write("\n".join(lines[:1] + includes + lines[1:]) + "\n")
+    return deck
+
+
+def simulate(folder, source, header, netlist, vdd, period):
+    """One whole-stage run; its judged conversions and its cost."""
+    os.makedirs(folder, exist_ok=True)
+    for stale in ("stage_wave.txt", "run.log"):
+        if os.path.exists(os.path.join(folder, stale)):
+            os.remove(os.path.join(folder, stale))
+    write_spiceinit(folder)
+    deck = write_deck(folder, source, header, netlist)
+    log = os.path.join(folder, "run.log")
+    # the decks include $ROOT/..., which ngspice reads from the environment
+    environment = dict(os.environ, ROOT=str(ROOT))
+    with open(log, "w") as handle:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, stdout=handle,
+                              stderr=subprocess.STDOUT)
+    trouble = [line.strip() for line in open(log) if TROUBLE.search(line)]
+    if done.returncode != 0 or trouble:
+        raise AgreeError(f"ngspice on {Path(source).name}: exit {done.returncode}; " + " | ".join(trouble[:5]))
+    return read_run(folder, vdd, period)
+
+
+def read_run(folder, vdd, period):
+    """The judged conversions of a finished run and its simulator cost."""
+    log = os.path.join(folder, "run.log")
+    warm, count = read_layout(log)
+    wave = read_wave(os.path.join(folder, "stage_wave.txt"))
+    records = conversions(wave, vdd, first_edge=FIRST_EDGE, period=period, count=count, input_lead=DC_INPUT_LEAD)
+    return records[warm:], simulator_cost(log, count)
+
+
+# ---- the bench ---------------------------------------------------------------------
+
+
+def settings():
+    try:
+        folder = os.environ["SIGNOFF_DIR"]
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        period = 1 / float(os.environ["SIGNOFF_FCLK"])
+        part = float(os.environ["SIGNOFF_PART"])
+        vref = float(os.environ["SIGNOFF_VREF"])
+    except KeyError as exc:
+        raise AgreeError(f"{exc.args[0]} is not set") from None
+    except ValueError as exc:
+        raise AgreeError(f"unreadable setting: {exc}") from None
+    if part != int(part) or not 0 <= part <= 4:
+        raise AgreeError(f"part {part} is not one of 0..4")
+    for path in (header, netlist, DECODER):
+        if not os.path.isfile(path):
+            raise AgreeError(f"no file {path}")
+    return folder, header, netlist, vdd, period, int(part), vref
+
+
+def listing(rows):
+    for row in rows:
+        say(f"point {row['index'] - 1}: vin {1e3 * row['vin']:+8.3f} mV vref {1e3 * row['vref']:.2f} mV "
+            f"code {row['code']:2d} residue {1e3 * row['residue']:+8.3f} mV model {1e3 * row['model']:+8.3f} mV "
+            f"diff {1e3 * row['diff']:+.3f} mV" + (f" model flash {row['flash']}: CODE MISMATCH" if row["mismatch"] else ""))
+
+
+def write_table(path, rows, plain):
+    with open(path, "w") as handle:
+        handle.write("point,vin_v,vref_v,code,flash,residue_v,model_v,diff_mv,model_nostatic_v,diff_nostatic_mv\n")
+        for row, bare in zip(rows, plain):
+            handle.write(f"{row['index'] - 1},{row['vin']:.6f},{row['vref']:.6f},{row['code']},{row['flash']},"
+                         f"{row['residue']:.6f},{row['model']:.6f},{1e3 * row['diff']:.4f},"
+                         f"{bare['model']:.6f},{1e3 * bare['diff']:.4f}\n")
+
+
+def measure():
+    folder, header, netlist, vdd, period, part, vref = settings()
+    say(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, part {part}")
+    program = compile_model(folder)
+
+    # static terms from the stage inside one code of each sign
+    say("static run: 1 warm-up and 4 conversions at +-0.19 V and +-0.21 V")
+    static, static_cost = simulate(os.path.join(folder, "static"), STATIC_DECK, header, netlist, vdd, period)
+    check_points(static, beside=False, vref=vref)
+    static_model = run_model(program, folder, "static", static)
+    terms = static_terms(static, static_model)
+    for r, m in zip(static, static_model):
+        say(f"static {r['index'] - 1}: vin {1e3 * r['vin']:+.3f} mV code {r['code']} residue "
+            f"{1e3 * r['residue']:+.3f} mV model {1e3 * m['residue']:+.3f} mV")
+    say("static terms: " + ", ".join(f"{name} {value:+.4g}" for name, value in terms.items())
+        + f" ({static_cost['cpu_s_per_conversion']:.1f} s of CPU a conversion)")
+
+    # the transistors beside the transitions
+    say("transition run: 1 warm-up and the part's conversions 10 mV beside the transitions")
+    points, cost = simulate(os.path.join(folder, "points"), POINTS_DECK, header, netlist, vdd, period)
+    check_points(points, beside=True, vref=vref)
+    say(f"transition run: {len(points)} points, {cost['cpu_s_per_conversion']:.1f} s of CPU a conversion")
+
+    # the model at the same codes, without and with the static terms
+    figures_plain, plain = compare(points, run_model(program, folder, "nostatic", points))
+    figures, rows = compare(points, run_model(program, folder, "static_terms", points, terms))
+    listing(rows)
+    write_table(os.path.join(folder, "agree_points.csv"), rows, plain)
+
+    print(f"residue_diff_pct_fs = {figures['diff_pct_fs']:.6g}")
+    print(f"residue_diff_nostatic_pct_fs = {figures_plain['diff_pct_fs']:.6g}")
+    print(f"code_mismatches = {figures['mismatches']}")
+    print(f"cpu_s_per_conversion = {cost['cpu_s_per_conversion']:.6g}")
+    print(f"worst_vin_mv = {1e3 * figures['worst']['vin']:.6g}")
+    print(f"points = {len(rows)}")
+    print(f"vref_pins_v = {float(np.mean([r['vref'] for r in points])):.6g}")
+    for name in STATIC_NAMES:
+        scale, unit = (1e3, "mv") if name.startswith("offset") else (100, "pct")
+        print(f"{name}_{unit} = {scale * terms[name]:.6g}")
+
+
+def main():
+    try:
+        if sys.argv[1:]:
+            raise AgreeError(f"unknown arguments {sys.argv[1:]}")
+        measure()
+    except (AgreeError, MeasurementError, OSError) as exc:
+        say(str(exc))
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

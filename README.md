@@ -98,8 +98,8 @@ cal_done low). If you hold cal_start high through reset, a calibration starts as
 | cal_done | out | high once every comparator is trimmed |
 
 The engine is checked in Icarus (`signoff sim signoff/mbark_stage.toml logic`): 97 checks against
-fourteen behavioural comparators with typed offsets of up to 80 mV and steps of 1.9 to 2.3 mV,
-which stand in for the real-number model until its bench gives it the transistors' parameters. A second cal_start, a reset in the
+the model's fourteen comparators (`model/mbark_stage_model.sv`: trip point, trim sign and the cal-mode
+half unit) with typed offsets of up to 80 mV and the model's default step of 2 mV. A second cal_start, a reset in the
 middle of a calibration and conversions after it are among them. The reset test (`reset`) counts
 the logic outputs still unknown after reset. The conversion decks keep the engine idle: every trim
 at code 64 and every cal pin low, tied to the rails.
@@ -247,12 +247,17 @@ minutes on 8 cores and 150 CPU-minutes, at about 2.5 times the plan's 25 s a con
 ### Logic timing
 
 `flow/run.sh` (bench `flow`, `make flow`) takes `stage_logic` through the kit's stock OpenROAD flow
-to a routed block (691 cells after synthesis, 129 of them flip-flops) and times it at the kit's slow (1.08 V, 125 C) and
-fast (1.32 V, -40 C) Liberty corners with a 5 % derate and a 10 MHz clock. The bound of 1.5 ns from
-the comparator outputs to the selects holds with 0.29 ns to spare at the slow corner (q[8] to fb[2],
-about 1.21 ns). The decks still simulate the decoder synthesised on its own (`build/mcs_decoder.sp`),
-not the flow's netlist (`signoff/pending`, flow_netlist). One flow run took about 3 minutes on one
-core.
+to a routed block (713 cells after synthesis) and times it at the kit's slow (1.08 V, 125 C) and
+fast (1.32 V, -40 C) Liberty corners with a 5 % derate and a 10 MHz clock. The decoder enters the
+flow as the kit cells that the decks simulate (`build/mcs_decoder_syn.v`, written by `make logic`
+with `build/mcs_decoder.sp`), kept whole and fixed (dont_touch). After the route the flow checks that
+the routed decoder has the same cells and connections as `build/mcs_decoder.sp`, and fails if not.
+Since the flow may not repair the decoder, its synthesis buffers every net to a fanout of 7 within
+Liberty's limit of 8 (102 cells; `mbark/logic_netlist.py` fails on a net of more than 8 loads). The
+bound of 1.5 ns from the comparator outputs to the selects holds with 0.25 ns to spare at the slow
+corner (q[8] to selcm[7], 1.25 ns; `slow_selects.rpt`). In the flow, clk and rst_n reach the code
+register through the clock tree and the reset buffers, and the decks leave out the routed wires. One
+flow run takes about 3 minutes on one core.
 
 ### Model
 
@@ -261,10 +266,9 @@ back end (`model/backend_model.sv`) that makes 10-bit codes (code = 64 D + back-
 samples onto eight unit capacitors a side, each with its own error, takes its selects from the
 decoder itself (`rtl/mcs_decoder.sv`), solves each summing node's charge with the commutated
 feedback capacitor, and carries finite gain, single-pole settling, comparator offsets with their
-trim, a static offset and gain error for each sign of D, and seeded noise. Its parameters are still
-its defaults: the bench that takes them from transistor block runs is not built yet
-(`signoff/pending`). `python3 -m pytest -q tests/test_model.py` (in the unit tests) checks it in
-Icarus:
+trim and its calibration search, a static offset and gain error for each sign of D, and seeded
+noise. `python3 -m pytest -q tests/test_model.py tests/test_model_bench.py` (in the unit tests)
+checks it in Icarus:
 
 | check | result |
 |---|---|
@@ -273,11 +277,56 @@ Icarus:
 | one unit capacitor 1 % large | DNL of +-0.16 LSB at the transitions it switches, as the charge equations predict (+-16 e) |
 | every comparator off by 20 mV / by 40 mV | no DNL change / 166 missing codes |
 | A0 = 80 dB, beta = 0.105 | gain error 0.0952 % against 1/(A0 beta) = 0.0953 % |
+| calibration, offsets of +20.4 / -20.4 mV at a 1 mV step | trims 84 / 44, each trip point within half a step |
+| calibration with a negative step | every trim runs to 127 |
+
+The model bench (`signoff sim signoff/mbark_stage.toml model --corner ss_hot`, `mbark/model_bench.py`)
+takes every parameter from block runs at the corner it is given, through the same cells as the decks
+(OTA and array extracted):
+
+| parameter | block run | ss_hot | ss_cold |
+|---|---|---|---|
+| A0, loop crossover (settling tau = 1 / 2 pi f) | the loop bench's network, AC | 82.8 dB, 40.2 MHz | 85.5 dB, 33.0 MHz |
+| top-plate parasitic, from 20 log(1/beta) | the same | 267 fF | 242 fF |
+| unit capacitance, each of the 16 units | the array alone, AC at 1 MHz | 135.9 fF | 135.9 fF |
+| trim step and sign | comparator 8 on the ladder, offset at codes 48 and 80 | +1.83 mV | +1.30 mV |
+| sampled noise (kT/C of the phi1 network) | `benches/model_sampling.sp`, .noise from 1 kHz | 96.4 uV rms | 82.8 uV rms |
+| amplifier noise at the output | the loop network, .noise from 1 MHz | 914 uV rms | 746 uV rms |
+| input-referred noise of a conversion | sampled and amplifier / 8, root sum of squares | 149 uV rms | 125 uV rms |
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise is an
+estimate from .noise: the sampled network with every switch of phi1 on, and the amplification-phase
+network with its loop closed, integrated from fclk / 10 because the output is reset every period.
+The model draws it once a conversion, seeded. Each unit's measured capacitance sets its systematic
+error, and each of the 200 draws adds a random error of sigma 1 % / sqrt(81 um2) = 0.111 %, read from
+the kit's cap_cmim mismatch model and the unit's size in the array's netlist. The comparator offsets
+are drawn with sigma 15 mV, the plan's untrimmed bound (an offset sigma of the transistors needs a
+mismatch run of many comparators), and each draw is calibrated by the engine's search with the
+measured step and sign. The settling window is the 40 ns that the settling_window row holds. The
+static offset and gain error of each sign of D are zero here; the agree bench measures them at tt.
+
+Each draw converts a noise-free ramp of 16,448 points (DNL by code density, 16 hits a code) and a
+-1 dBFS sine of 4096 points at 4.8999 MHz (coherent, 2007 cycles) with its noise. The model is
+compiled by Verilator (about 30 s), and the 200 draws then take a few seconds.
+
+| row | limit | ss_hot | ss_cold |
+|---|---|---|---|
+| dnl (`model.dnl_yield_pct`, +-0.75 LSB, no missing code) | >= 95 % | 100 % | 100 % |
+| dnl_stretch (`model.dnl05_yield_pct`, +-0.5 LSB) | >= 95 % | 100 % | 100 % |
+| sndr (`model.sndr_db`, 10th lowest of 200) | >= 56 dB | 59.17 | 59.61 |
+| sndr_stretch | >= 59 dB | 59.17 | 59.61 |
+
+The worst DNL of any draw was 0.19 LSB at both corners. Runs of the bench alone at each corner
+(`signoff sim signoff/mbark_stage.toml model --corner ss_hot`, and `ss_cold`) took under a minute each.
+The planted fault `tests/faults/trim_msb_wrong_side.patch` (trim bit 6 drawn on the other x node)
+makes the block run measure a step of -6.44 mV; the calibration then runs every trim to an end, and
+the dnl row reads 0 % (SNDR 7.8 dB) at ss_hot.
 
 ## Running it
 
 You need the `signoff` command (the project's sign-off tool, installed on the machine), ngspice,
-Yosys, Magic, KLayout, Icarus Verilog and Python 3 with NumPy and pytest. Only a run whose last line
+Yosys, Magic, KLayout, OpenROAD with its stock flow, Icarus Verilog, Verilator with a C++ compiler,
+and Python 3 with NumPy and pytest. Only a run whose last line
 is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is on the list of open items
 in `signoff/pending`, which the test command prints first.
 
@@ -297,7 +346,9 @@ Run the unit tests and the whole sign-off run on every configuration (the test c
 | `make trim-sweep` | one comparator's offset against its trim code at ss_cold, ss_hot and ff_cold, and `doc/trim_sweep.png` |
 | `make crossings` | each block's shortest bench at the crossings of the ranges |
 | `make offset-windup` | the staircase at ss_hot with a 4 mV OTA input offset, on a patched copy |
-| `make datasheet-plots` | the datasheet's residue and offset plots from the last sign-off run of the stage |
+| `make datasheet-plots` | the datasheet's plots (residue with the model, offsets, loop gain, DNL, spectrum) from the last sign-off run of the stage |
+| `make bench BENCH=model CORNER=ss_hot` | the model bench: block runs at the corner, then 200 draws of the model |
+| `make calibration-run` | the whole calibration on transistors at tt, entered from conversion mode (a recorded run, not in CI) |
 | `make flow` | the logic through the stock OpenROAD flow to a routed design under `build/flow/`, with its slack at the slow and fast corners |
 
 ## Folders
@@ -307,11 +358,11 @@ Run the unit tests and the whole sign-off run on every configuration (the test c
 | `circuit/` | one SPICE block a file, and the top |
 | `layout/` | one Magic script a drawn block, and the plot script |
 | `rtl/` | the logic in SystemVerilog: decoder, calibration engine and their top `stage_logic` |
-| `model/` | the real-number SystemVerilog model of the stage, its ideal 7-bit back end and its Icarus bench |
+| `model/` | the real-number SystemVerilog model of the stage, its ideal 7-bit back end, and its benches (unit tests, model bench, agree bench) |
 | `benches/` | ngspice decks (the residue and sine decks share `stage_harness.sp`), and the Icarus benches of the logic under `benches/logic/` |
 | `flow/` | the OpenROAD flow's configuration, constraints and script |
 | `crossings/` | the configuration and script of `make crossings` |
-| `mbark/` | Python: residue, DNL and SNDR measurement, trim search and sweep, decoder netlist writer, logic bench runner |
+| `mbark/` | Python: residue, DNL and SNDR measurement, trim search and sweep, the model and agree benches, decoder netlist writer and check, logic bench runner, datasheet plots |
 | `signoff/` | the configurations, the locked limits copy and the open items |
 | `tests/` | unit tests, `cases/` written here, `fixtures/` typed from elsewhere, `faults/` planted patches |
 | `doc/` | the datasheet, design failures, the review table and the plots |

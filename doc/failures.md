@@ -170,6 +170,17 @@ top-plate switch's edge fed through the array to the input pins, which moved by 
 Fix: vin and vref are read where phi1e starts to fall (90 % of vdd). The same waveforms then give
 0.13 %FS (`mbark.residue` on the run of 6 conversions at tt).
 
+**Input still read inside the sampling edge.** Symptom: the agree bench missed its row in parts 3
+and 4 at tt (0.106 and 0.111 %FS), worst at the D = 0 points, with an error that grew with vin and
+that no offset or gain term of each sign of D could follow. Cause: the top-plate switch's edge kicks
+the pins from about 0.2 ns before phi1e's 90 % point, so the input read there was 0.1 mV (0.03 to
+0.05 % of vin) off the applied value, 8 times that at the residue. Fix: a DC record (the staircase,
+the agree bench's points and static run) reads vin and vref 1 ns before that point, where the pins
+hold the applied value; the sine, which moves up to 11 mV in 1 ns near Nyquist, still reads at the
+90 % point. The same four agree runs then give 0.014 to 0.018 %FS (0.015 to 0.028 without the static
+terms). Read again the same way, the residue waves of the clean-clone run at commit 5684fbe give
+0.012 to 0.040 %FS at tt instead of 0.12 to 0.16, and 0.117 at worst (ss_cold part 1) instead of 0.165.
+
 **phi2's feedthrough taken for a select change.** Symptom: the select margin read -0.17 to -0.25 ns
 at tt and ss_hot after phi2's delay had been lengthened. Cause: the margin was taken from the slope of the
 select lines above 1 V/ns; phi2's edge couples onto them through the switch drivers at up to 2 V/ns,
@@ -328,3 +339,18 @@ are weakest at mid-rail at 1.08 V and -40 C, and the PMOS bulk sat on vdd. Fix: 
 PMOS in its own well on the fixed side for the gates to the output and to vcm (3.6 kohm), and 3 um
 NMOS for the gates to ctrl and vbn (4.2 kohm at 0.45 V).
 
+
+## Model
+
+**Model bench stopped on its planted fault.** Symptom: with trim bit 6 on the wrong x node the model
+bench exited with "no hit at end code 0: the ramp does not cover the range", so the dnl row gave no
+figure, and a crash is no catch. Cause: the code-density DNL treats an end code without a hit as a
+ramp too short to judge. Fix: the model bench's ramp runs 2 LSB past each end, so there an end code
+without a hit is a missing code of the converter: the draw fails with no DNL figure. The fault now
+reads 0 % at ss_hot.
+
+**Model too slow in Icarus for 200 draws.** Symptom: 129 us of CPU a conversion (4.2 s for 32,768),
+so 200 draws of a 16,448-point ramp and a 4096-point sine would take about 9 minutes a corner.
+Cause: Icarus interprets the model and writes a line a conversion. Fix: the model bench compiles the
+same sources with Verilator (about 30 s, one job) and keeps a histogram a draw: 200 draws take about
+4 s, and the codes of a 32,768-point ramp came out equal to Icarus's. The unit tests stay in Icarus.
