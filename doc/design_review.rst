@@ -99,7 +99,12 @@ Severity is *blocking* where a binding row or the stage's function fails without
        comparator at each of its corners (+1.83 mV a code at ss_hot, +1.30 at ss_cold) and runs
        the engine's search on every draw; the planted circuit fault
        ``tests/faults/trim_msb_wrong_side.patch`` (bit 6 on the other x node) makes it read
-       -6.44 mV a code, and the dnl row falls to 0 %. CALIBRATION_RUN_PLACEHOLDER
+       -6.44 mV a code, and the dnl row falls to 0 %. The whole calibration ran once on transistors at tt
+       (``make calibration-run``: the engine in Icarus through d_cosim with the fourteen
+       transistor comparators, the ladder and the clock generator): cal_done after 115 clocks,
+       0 differences between the engine's codes and the comparators' own decisions, every code
+       within one step of the trim bench's (nominal models), no wrong flash conversion before or
+       after; README, calibration.
    * - DR10
      - The common-mode loop's margin was not budgeted.
      - blocking
@@ -149,7 +154,8 @@ Severity is *blocking* where a binding row or the stage's function fails without
      - The whole-stage records run in parts side by side, each with one warm-up conversion
        from a preset state; the comparator went from 85 to 66 transistors; KLU (about 30 %
        less). The budget is still missed: reltol 1e-4, which C1 needs, takes 2.3 times the
-       time points, and about 70 s of CPU a conversion remain (``doc/failures.md``, five
+       time points, and 53 to 93 s of CPU a conversion remain; with the agree bench the whole
+       CI took 53 minutes and 320 CPU-minutes at commit 298f252 (``doc/failures.md``, six
        attempts; ``signoff/pending``, ci_budget).
      - Each whole-stage run prints ``cpu_s_per_conversion``; the whole CI's time is in the
        README: README, simulation time.

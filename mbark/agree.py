@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+from mbark import command
 from mbark.residue import (DC_INPUT_LEAD, FULL_SCALE, MeasurementError, conversions, read_layout, read_wave,
                            simulator_cost)
 
@@ -145,8 +146,8 @@ def compare(records, model):
 
 def compile_model(folder):
     target = os.path.abspath(os.path.join(folder, "agree_tb.vvp"))
-    command = ["iverilog", "-g2012", "-o", target] + [str(path) for path in MODEL_SOURCES]
-    done = subprocess.run(command, capture_output=True, text=True)
+    arguments = ["iverilog", "-g2012", "-o", target] + [str(path) for path in MODEL_SOURCES]
+    done = subprocess.run(arguments, capture_output=True, text=True)
     if done.returncode != 0 or not os.path.isfile(target):
         raise AgreeError("iverilog: " + (done.stderr.strip() or f"exit {done.returncode}"))
     return target
@@ -159,10 +160,10 @@ def run_model(program, folder, name, records, terms=None):
     write_model_points(points, records)
     if os.path.exists(results):
         os.remove(results)
-    command = ["vvp", "-n", program, f"+points={points}", f"+results={results}"]
+    arguments = ["vvp", "-n", program, f"+points={points}", f"+results={results}"]
     for key, value in (terms or {}).items():
-        command.append(f"+{key}={value:.9e}")
-    done = subprocess.run(command, capture_output=True, text=True, cwd=folder)
+        arguments.append(f"+{key}={value:.9e}")
+    done = subprocess.run(arguments, capture_output=True, text=True, cwd=folder)
     if done.returncode != 0 or "FATAL" in done.stdout or "ERROR" in done.stdout:
         raise AgreeError(f"model run {name}: " + (done.stdout + done.stderr).strip()[-400:])
     return read_model_results(results, records)
@@ -235,23 +236,13 @@ def read_run(folder, vdd, period):
 
 
 def settings():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        period = 1 / float(os.environ["SIGNOFF_FCLK"])
-        part = float(os.environ["SIGNOFF_PART"])
-        vref = float(os.environ["SIGNOFF_VREF"])
-    except KeyError as exc:
-        raise AgreeError(f"{exc.args[0]} is not set") from None
-    except ValueError as exc:
-        raise AgreeError(f"unreadable setting: {exc}") from None
+    folder, header, netlist = command.files(AgreeError, [DECODER])
+    vdd = command.number("SIGNOFF_VDD", AgreeError)
+    period = 1 / command.number("SIGNOFF_FCLK", AgreeError)
+    part = command.number("SIGNOFF_PART", AgreeError)
+    vref = command.number("SIGNOFF_VREF", AgreeError)
     if part != int(part) or not 0 <= part <= 4:
         raise AgreeError(f"part {part} is not one of 0..4")
-    for path in (header, netlist, DECODER):
-        if not os.path.isfile(path):
-            raise AgreeError(f"no file {path}")
     return folder, header, netlist, vdd, period, int(part), vref
 
 

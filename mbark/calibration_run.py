@@ -8,7 +8,9 @@ from pathlib import Path
 
 import numpy as np
 
-from mbark.residue import FULL_SCALE, MeasurementError, conversions, read_layout, read_wave, simulator_cost, summary
+from mbark import command
+from mbark.residue import (DC_INPUT_LEAD, FULL_SCALE, MeasurementError, conversions, read_layout, read_wave,
+                           simulator_cost, summary)
 
 ROOT = Path(__file__).resolve().parents[1]
 CALIBRATION_DECK = ROOT / "benches/calibration.sp"
@@ -274,28 +276,18 @@ def analysis_seconds(log):
 
 def compile_engine(folder):
     target = Path(folder, f"{ENGINE_TOP}.vvp")
-    command = ["iverilog", "-g2012", "-o", str(target), "-s", ENGINE_TOP] + [str(path) for path in ENGINE_SOURCES]
-    say(" ".join(command))
-    done = subprocess.run(command, capture_output=True, text=True)
+    arguments = ["iverilog", "-g2012", "-o", str(target), "-s", ENGINE_TOP] + [str(path) for path in ENGINE_SOURCES]
+    say(" ".join(arguments))
+    done = subprocess.run(arguments, capture_output=True, text=True)
     if done.returncode != 0 or "sorry:" in done.stderr or not target.is_file():
         raise CalibrationError("iverilog: " + (done.stderr.strip() or f"exit {done.returncode}"))
     return target
 
 
 def settings():
-    try:
-        folder = os.environ["SIGNOFF_DIR"]
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        period = 1 / float(os.environ["SIGNOFF_FCLK"])
-    except KeyError as exc:
-        raise CalibrationError(f"{exc.args[0]} is not set") from None
-    except ValueError as exc:
-        raise CalibrationError(f"unreadable setting: {exc}") from None
-    for path in (header, netlist, DECODER):
-        if not os.path.isfile(path):
-            raise CalibrationError(f"no file {path}")
+    folder, header, netlist = command.files(CalibrationError, [DECODER])
+    vdd = command.number("SIGNOFF_VDD", CalibrationError)
+    period = 1 / command.number("SIGNOFF_FCLK", CalibrationError)
     return folder, header, netlist, vdd, period
 
 
@@ -321,7 +313,7 @@ def convert(folder, header, netlist, vdd, period, codes):
     run_ngspice(stage, deck, log)
     warm, count = read_layout(str(log))
     wave = read_wave(str(Path(stage, "stage_wave.txt")))
-    records = conversions(wave, vdd, first_edge=FIRST_EDGE, period=period, count=count)
+    records = conversions(wave, vdd, first_edge=FIRST_EDGE, period=period, count=count, input_lead=DC_INPUT_LEAD)
     figures, judged = summary(records[warm:])
     return figures, judged, simulator_cost(str(log), count)
 

@@ -9,7 +9,7 @@ import sys
 
 import numpy as np
 
-from mbark import dnl, sndr, trim
+from mbark import command, dnl, sndr, trim
 from mbark.residue import MeasurementError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -63,13 +63,6 @@ MISMATCH = re.compile(r"cap_carea_mm\s*=\s*'agauss\(\s*1\s*,\s*([0-9.eE+-]+)\s*,
 
 def say(*words):
     print("model:", *words, file=sys.stderr, flush=True)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if value is None or value == "":
-        raise MeasurementError(f"{name} is not set: run this through signoff")
-    return value
 
 
 def figures_from(lines, names):
@@ -255,10 +248,10 @@ def build_model(folder):
     if shutil.which("verilator") is None:
         raise MeasurementError("verilator is not on PATH")
     objects = os.path.join(folder, "model_obj")
-    command = ["verilator", "--binary", "--timing", "-O3", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
+    arguments = ["verilator", "--binary", "--timing", "-O3", "-j", "1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
                "--Mdir", objects, "--top-module", "model_bench_tb", "-o", "model_bench"] + MODEL_SOURCES
     say("compiling the model with Verilator")
-    result = subprocess.run(command, capture_output=True, text=True)
+    result = subprocess.run(arguments, capture_output=True, text=True)
     binary = os.path.join(objects, "model_bench")
     if result.returncode != 0 or not os.path.isfile(binary):
         raise MeasurementError(f"verilator failed ({result.returncode}): {(result.stdout + result.stderr)[-800:]}")
@@ -333,18 +326,13 @@ def judge_draws(ramp_rows, sine_rows, cycles):
 
 def main():
     try:
-        folder = environment("SIGNOFF_DIR")
-        header = environment("SIGNOFF_HEADER")
-        netlist = environment("SIGNOFF_NETLIST")
-        vdd = float(environment("SIGNOFF_VDD"))
-        vcm = float(environment("SIGNOFF_VCM"))
-        vref = float(environment("SIGNOFF_VREF"))
-        rate = float(environment("SIGNOFF_FCLK"))
+        folder, header, netlist = command.files()
+        vdd = command.number("SIGNOFF_VDD")
+        vcm = command.number("SIGNOFF_VCM")
+        vref = command.number("SIGNOFF_VREF")
+        rate = command.number("SIGNOFF_FCLK")
         corner = os.environ.get("SIGNOFF_CORNER", "?")
-        pdk_root = environment("PDK_ROOT")
-        for path in (header, netlist):
-            if not os.path.isfile(path):
-                raise MeasurementError(f"{path} is missing")
+        pdk_root = command.setting("PDK_ROOT")
         trim.write_spiceinit(folder)
         say(f"corner {corner}: block runs")
 
@@ -381,11 +369,11 @@ def main():
         sine_path = os.path.join(folder, "sine.txt")
         settings = {key: model[key] for key in ("vref", "unit_cap", "top_parasitic", "open_loop_gain", "loop_tau",
                                                  "settling_window", "trim_step", "noise_rms")}
-        command = [binary, f"+draws={draws_path}", f"+ramp={ramp_path}", f"+sine={sine_path}",
+        arguments = [binary, f"+draws={draws_path}", f"+ramp={ramp_path}", f"+sine={sine_path}",
                    f"+ramp_points={RAMP_POINTS}", f"+sine_points={SINE_POINTS}", f"+sine_cycles={cycles}",
                    f"+amplitude={amplitude:.9e}"] + [f"+{key}={value:.9e}" for key, value in settings.items()]
         say(f"running {DRAWS} draws: ramp of {RAMP_POINTS} points, sine of {SINE_POINTS} at {frequency / 1e6:.4f} MHz")
-        result = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+        result = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
         if result.returncode != 0:
             raise MeasurementError(f"the model bench failed ({result.returncode}): {(result.stdout + result.stderr)[-800:]}")
         ramp = read_rows(ramp_path, DRAWS, COMPARATORS + CODES)

@@ -7,6 +7,8 @@ import sys
 
 import numpy as np
 
+from mbark import command
+
 COMPARATORS = 14
 BITS = 7
 CODE_NONE = 1 << (BITS - 1)
@@ -414,22 +416,10 @@ class Bench:
         self.session.close()
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise TrimError(f"{name} is not set")
-    return value
-
-
 def settings():
     """Run folder, header, netlist, vdd and vcm from signoff's environment."""
-    folder = environment("SIGNOFF_DIR")
-    header = environment("SIGNOFF_HEADER")
-    netlist = environment("SIGNOFF_NETLIST")
-    for path in (header, netlist):
-        if not os.path.isfile(path):
-            raise TrimError(f"{path} is missing")
-    return folder, header, netlist, float(environment("SIGNOFF_VDD")), float(environment("SIGNOFF_VCM"))
+    folder, header, netlist = command.files(TrimError)
+    return folder, header, netlist, command.number("SIGNOFF_VDD", TrimError), command.number("SIGNOFF_VCM", TrimError)
 
 
 def trim_all(bench):

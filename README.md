@@ -104,40 +104,79 @@ middle of a calibration and conversions after it are among them. The reset test 
 the logic outputs still unknown after reset. The conversion decks keep the engine idle: every trim
 at code 64 and every cal pin low, tied to the rails.
 
+The whole calibration has also run once on transistors at tt (`make calibration-run`, not in CI,
+about an hour on one core). The engine runs in Icarus inside ngspice (d_cosim, wrapper
+`benches/calibration_cosim.sv`) and drives the fourteen transistor comparators, the ladder and the
+transistor clock generator, wired as in the stage (`benches/calibration.sp`). The comparators first
+convert four inputs in conversion mode with every trim at 64; then cal_start rises, and after
+cal_done they convert seven more inputs with the trims found. A second deck
+(`benches/calibration_stage.sp`) runs the whole stage with those trims. This run is on the nominal
+models: a bench without rows gets no mismatch, so the trim bench was run the same way
+(`--samples 0`) for the comparison.
+
+| figure | result |
+|---|---|
+| engine's codes against the trim bench's (nominal, tt) | 66 for comparators 1 to 6, 65 for 7 to 14, against 65 for all: at most one step apart |
+| engine's codes against the codes rebuilt from the comparators' own decisions | 0 mismatches |
+| cal_start to cal_done | 11.496 us (115 clocks) |
+| flash conversions before cal_start / after cal_done | 4 / 7, none wrong |
+| residue error of the stage with the found trims, 4 conversions | 1.03 mV (0.129 %FS) at most, none bad |
+| CPU | 3,049 s for 127 clocks of the calibration deck (24 s a clock); 64 s a conversion of the stage deck |
+
+At 3 mV resolution the trim bench gives comparators 1 to 7 a nominal offset of -1.5 mV and 8 to 14
+-4.5 mV, so a code one step higher for 1 to 6 lies within the search's resolution. The residue
+conversions there read the input at the sampling edge (before the fix in `doc/failures.md`, "Input
+still read inside the sampling edge").
+
+In ngspice's d_cosim with Icarus, ports wider than 32 bits read as zeros (a 113-bit port hung
+ngspice), so the wrapper gives each trim word its own port; without a `` `timescale `` Icarus counts
+in seconds; the bridge passes changes only, so rst_n starts high and then falls; and XSPICE devices
+make ngspice tighten trtol from 7 to 1, which `.option xtrtol=7` restores (in a 300 ns trial the
+time points fell from 3,774 to 2,168).
+
 ## Results
 
 The datasheet, `doc/datasheet.md`, gives the pins, operating conditions, modes and the
 performance over the corners, with plots.
 
 The figures below come from one clean-clone run of `.ci/run` (`make test`, which runs
-`signoff run` on every configuration in `signoff/`) at commit 9879b3f, on 8 cores. "tt" is 1.2 V and
-27 C. The other corners are ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C).
-"worst" is the worst of the four corners, of the four parts of the residue staircase, and of the 8
-fixed-seed mismatch samples for the trim rows. The OTA and the capacitor array are simulated from
-their extracted layouts (capacitance only), and everything else from its schematic with junction
-areas and estimated wire loads. Rows that are not met, or whose part is not built yet, are listed
-with their reasons in `signoff/pending`. A later clean-clone run at commit 4495000 (32 minutes, 205
-CPU-minutes) gave the same figures to within 0.0005 %FS of residue error and 0.3 ps of select
-margin: the runs repeat closely, but not to the last digit.
+`signoff run` on every configuration in `signoff/`) at commit 298f252, on 8 cores; it ended
+`SIGNOFF PASS` for all three configurations. "tt" is 1.2 V and 27 C. The other corners are ss_hot
+(1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). "worst" is the worst of the four
+corners, of the four parts of the residue staircase, of the 8 fixed-seed mismatch samples for the
+trim rows, and of the two slow corners for the model rows. The OTA and the capacitor array are
+simulated from their extracted layouts (capacitance only), and everything else from its schematic
+with junction areas and estimated wire loads. The model takes its parameters from block runs of those
+netlists at the same corner. Open items are listed with their reasons in `signoff/pending`. Earlier
+clean-clone runs repeated to within 0.0005 %FS of residue error and 0.3 ps of select margin, not to
+the last digit.
 
 | row | limit | at tt | worst (where) | netlist | status |
 |---|---|---|---|---|---|
-| residue_error (`residue.error_pct_fs`) | <= 0.3 %FS | 0.158 | 0.165 (ss_cold part 1) | OTA and array extracted | met |
+| residue_error (`residue.error_pct_fs`) | <= 0.3 %FS | 0.041 | 0.117 (ss_cold part 1) | OTA and array extracted | met |
 | ota_gain (`loop.a0_db`) | >= 76 dB | 86.9 | 82.8 (ss_hot) | OTA extracted | met |
 | ota_pm (`loop.pm_deg`) | >= 60 deg | 69.6 | 67.3 (ff_cold) | OTA and array extracted | met |
-| comp_offset_trimmed (`trim.offset_after_mv`) | <= 6 mV | 2.81 | 4.06 (ff_cold sample 2) | schematic | met |
-| dnl, sndr, agreement, and their stretch rows | see the limits file | - | - | model | open: the model's bench is not built |
+| comp_offset_trimmed (`trim.offset_after_mv`) | <= 6 mV | 2.81 | 4.06 (ff_cold sample 8) | schematic | met |
+| dnl (`model.dnl_yield_pct`) | >= 95 % | - | 100 (ss_hot and ss_cold) | model | met |
+| sndr (`model.sndr_db`) | >= 56 dB | - | 59.17 (ss_hot) | model, noise from .noise | met |
 | power (`sine.power_mw`) | <= 3.6 mW | 0.96 | tt only | OTA and array extracted | met |
+| agreement (`agree.residue_diff_pct_fs`) | <= 0.1 %FS | 0.019 | tt only (part 3) | model against OTA and array extracted | met |
 | function_typical (`sine.bad_conversions`) | 0 | 0 | tt only | OTA and array extracted | met |
 | function (`residue.bad_conversions`) | 0 | 0 | 0 | OTA and array extracted | met |
 | cmfb_pm (`loop.cm_pm_deg`) | >= 45 deg | 73.4 | 71.8 (ff_cold) | OTA and array extracted | met |
 | startup (`startup.settle_us`) | <= 2 us | 0 | 0.15 (ss_hot) | schematic | met |
-| logic_bench (`logic.failures`) | 0 | 0 | no corners | RTL in Icarus, behavioural comparators | met |
+| logic_bench (`logic.failures`) | 0 | 0 | no corners | RTL in Icarus, the model's comparators | met |
 | logic_reset (`reset.unknown_outputs`) | 0 | 0 | no corners | RTL in Icarus | met |
-| flow_setup (`flow.setup_slack_ns`) | >= 0 ns | - | 0.291 (slow corner, q[8] to fb[2]) | routed logic | met |
-| flow_hold (`flow.hold_slack_ns`) | >= 0 ns | - | 0.115 (fast corner) | routed logic | met |
+| flow_setup (`flow.setup_slack_ns`) | >= 0 ns | - | 0.247 (slow corner, q[8] to selcm[7]) | routed logic | met |
+| flow_hold (`flow.hold_slack_ns`) | >= 0 ns | - | 0.122 (fast corner) | routed logic | met |
 | flow_violations (`flow.violations`) | 0 | - | 0 (both corners) | routed logic | met |
 | comp_offset_untrimmed (`trim.offset_before_mv`) | printed | 52.5 | 61.5 (ss_hot sample 7) | schematic | printed |
+| sndr_stretch (`model.sndr_db`) | >= 59 dB, stretch | - | 59.17 (ss_hot) | model | met |
+| dnl_stretch (`model.dnl05_yield_pct`) | >= 95 %, stretch | - | 100 (ss_hot and ss_cold) | model | met |
+
+The three planted faults of the stage's configuration fail their rows in the same run: the bias
+start-up branch left open (startup), trim bit 6 on the wrong x node (dnl, through the model bench's
+measured trim step), and the SAR keeping a bit on q = 0 (logic_bench).
 
 The project's own rows, from the same run:
 
@@ -148,7 +187,7 @@ The project's own rows, from the same run:
 | phi2_after_phi1 (`clkgen.phi2_gap_ns`, DR4) | >= 1 ns | 3.02 | 2.04 (ff_cold) | schematic | met |
 | phi2e_lead (`clkgen.phi2e_lead_ns`) | >= 0.2 ns | 0.47 | 0.32 (ff_cold) | schematic | met |
 | settling_window (`clkgen.settle_window_ns`) | >= 40 ns | 46.9 | 45.4 (ss_hot) | schematic | met |
-| select_margin (`residue.select_margin_ns`, DR4) | >= 0.3 ns | 1.69 | 1.13 (ss_cold part 2) | OTA and array extracted | met |
+| select_margin (`residue.select_margin_ns`, DR4) | >= 0.3 ns | 1.66 | 1.09 (ss_cold part 2) | OTA and array extracted | met |
 | feedback_factor (`loop.feedback_db`, DR5) | 17 to 22 dB | 20.1 | 20.3 (ff_cold) | OTA and array extracted | met |
 | input_switch_ron (`switch.input_kohm`, DR7) | <= 2 kohm | 0.29 | 1.81 (ss_cold) | schematic | met |
 | dac_switch_ron (`switch.dac_kohm`) | <= 5 kohm | 1.22 | 3.82 (ss_cold) | schematic | met |
@@ -158,8 +197,8 @@ The project's own rows, from the same run:
 
 The trim bench also prints the offset difference between conversion and cal modes
 (`trim.mode_difference_mv`, not a row), 1.63 mV at most, of which about half a step is the designed
-half unit. The residue is judged against 8 vin - D vref with vin and vref read at the stage's pins,
-where vref reads 0.3975 V at tt (DR1).
+half unit. The residue is judged against 8 vin - D vref with vin and vref read at the stage's pins
+1 ns before the sampling edge, where vref reads 0.3975 V at tt (DR1).
 
 The comparators see the input through their cal mux and sampler TGs, which read 150 to 310 kohm near
 0.5 to 0.6 V at ss_cold, so near Nyquist they decide on a slightly later input than the array
@@ -236,13 +275,16 @@ offset after trim was at most 1.56 mV. The whole-stage decks are not run at the 
 ### Simulation time
 
 The stage decks run at the configuration's reltol of 1e-4 with KLU (`doc/failures.md` gives why).
-In the clean-clone run above, on 8 cores with up to eight stage runs side by side, a conversion took
-53 to 68 s of CPU (each run's `cpu_s_per_conversion`), and every one of the 18 stage runs finished.
-The whole `.ci/run` took 33 minutes and 204 CPU-minutes (`/usr/bin/time`); the final clean clone
-beside the project at commit 5684fbe (`CI=true HOME=$(mktemp -d) bash .ci/run`, lock compared) took
-37 minutes and 230 CPU-minutes on a machine shared with other work. This misses the budget of 30
-minutes on 8 cores and 150 CPU-minutes, at about 2.5 times the plan's 25 s a conversion (open,
-`signoff/pending` ci_budget, `doc/failures.md`).
+In the clean-clone run above (`CI=true HOME=$(mktemp -d) bash .ci/run` in a clone beside the
+project, lock compared, on 8 cores shared with one other simulation), a whole-stage conversion took
+71 to 93 s of CPU (each run's `cpu_s_per_conversion`), and all 26 stage runs finished: 16 residue
+parts, 2 sine parts, and 4 agree parts of 13 conversions each (a static run of 5, then 8). The whole
+`.ci/run` took 53 minutes and 320 CPU-minutes (`/usr/bin/time`): the residue parts 176 CPU-minutes,
+the sine 26, the agree bench about 70. The earlier clean-clone runs, without the agree bench, took
+33 to 37 minutes and 204 to 230 CPU-minutes at 53 to 68 s a conversion. This misses the budget of
+30 minutes on 8 cores and 150 CPU-minutes, at about 3 times the plan's 25 s a conversion; on a
+machine of 2 cores the CI would take over two hours (open, `signoff/pending` ci_budget,
+`doc/failures.md`).
 
 ### Logic timing
 
@@ -317,10 +359,34 @@ compiled by Verilator (about 30 s), and the 200 draws then take a few seconds.
 | sndr_stretch | >= 59 dB | 59.17 | 59.61 |
 
 The worst DNL of any draw was 0.19 LSB at both corners. Runs of the bench alone at each corner
-(`signoff sim signoff/mbark_stage.toml model --corner ss_hot`, and `ss_cold`) took under a minute each.
+(`signoff sim signoff/mbark_stage.toml model --corner ss_hot`, and `ss_cold`) took under a minute each
+and gave the figures above, which the clean-clone run repeated to the last digit.
 The planted fault `tests/faults/trim_msb_wrong_side.patch` (trim bit 6 drawn on the other x node)
 makes the block run measure a step of -6.44 mV; the calibration then runs every trim to an end, and
 the dnl row reads 0 % (SNDR 7.8 dB) at ss_hot.
+
+### Agreement
+
+The agree bench (`mbark/agree.py`, bench `agree`, in four parts at tt) runs the whole stage twice in
+each part. Its static run converts +-0.19 and +-0.21 V (D = +-4, 15 mV from any transition) after a
+warm-up, and fits an offset and a gain error of the residue for each sign of D against the model's
+own residue there (`benches/agree_static.sp`). Its transition run converts the part's seven points,
+10 mV beside the transitions (`benches/agree.sp`). The model (`model/agree_tb.sv`) is then given each
+point's vin and vref as read at the pins and the transistors' decided code, noise-free, and the
+residues are compared at that code; a point where the model's own flash would decide otherwise is
+counted apart (`agree.code_mismatches`). From the clean-clone run:
+
+| part | with the static terms | without them | code mismatches |
+|---|---|---|---|
+| 1 | 0.0140 %FS | 0.0147 %FS | 0 |
+| 2 | 0.0142 | 0.0147 | 0 |
+| 3 | 0.0185 | 0.0280 | 0 |
+| 4 | 0.0178 | 0.0266 | 0 |
+
+The static terms were -0.113 mV and -0.079 % for D >= 0, +0.107 mV and -0.051 % for D < 0, the same
+in every part. The row is 0.1 %FS (0.8 mV). The first runs of the bench missed it in parts 3 and 4
+(0.106 and 0.111 %FS) because the input was read inside the sampling edge (`doc/failures.md`); the
+residue rows of every corner now read the input the same way.
 
 ## Running it
 

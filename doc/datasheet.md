@@ -9,10 +9,12 @@ Merged-Capacitor Switching Technique for Sampling-Rate and Resolution Improvemen
 section IV and Table 2). Each comparator carries a 7-bit capacitive trim that a calibration engine
 sets at power-up, so the flash's offsets stay well inside the stage's redundancy.
 
-This is a first cut of the datasheet. Every figure in it comes from transistor-level runs: the OTA
-and the capacitor array from their extracted layouts (capacitance only), the rest from schematics.
-The real-number model (`model/`) runs only at default parameters so far; its bench, which gives
-the DNL, SNDR and model-agreement figures and their plots, is not built yet (`signoff/pending`).
+Every figure below names its source: transistors (the OTA and the capacitor array from their
+extracted layouts, capacitance only, the rest from schematics with junction areas and estimated wire
+loads), the real-number model (`model/`, with its parameters taken from block runs of those
+transistors at the same corner), or the routed logic. Unless a line says otherwise, the figures come
+from the clean-clone run of `.ci/run` (`make test`, which runs `signoff run` on every configuration)
+at commit 298f252.
 
 ## Pins
 
@@ -61,6 +63,11 @@ under trim has its inputs tied to its own ladder taps (calK high), so the codes 
 not valid. A new rise of cal_start calibrates again from scratch; rst_n low aborts it and returns
 every trim to code 64.
 
+The whole calibration has run once on transistors at tt (`make calibration-run`): the engine in
+Icarus inside ngspice drove the fourteen transistor comparators, the ladder and the clock generator,
+raised cal_done 11.5 us after cal_start, and left every code within one step of the trim bench's on
+the nominal models, with no wrong flash conversion before or after (README, calibration).
+
 In conversion, each clock period has two phases. While clk is high the array samples the input and
 the OTA's outputs are reset to vcm. At clk's fall the top-plate switches open (the sampling
 instant), the comparators decide, the decoder sets the capacitors' selects, and phi2 then connects
@@ -69,35 +76,62 @@ before phi2 opens the feedback.
 
 ## Performance
 
-Minimum, typical (tt) and maximum over the four corners, from the clean-clone run of `.ci/run`
-(`make test`) at commit 9879b3f; the trim figures are over 8 fixed-seed mismatch samples at each
-corner, and the residue figures over the four parts of the staircase at each corner.
+Minimum, typical (tt) and maximum over the four corners, from the clean-clone run at commit 298f252;
+the trim figures are over 8 fixed-seed mismatch samples at each corner, the residue figures over the
+four parts of the staircase at each corner, and the model figures over 200 seeded draws at each slow
+corner.
 
 | quantity | limit | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| residue error beside each transition (`residue_error`) | <= 0.3 | 0.027 | 0.158 | 0.165 (ss_cold) | %FS | transistors, OTA and array extracted |
-| bad conversions, staircase (`function`) | 0 | 0 | 0 | 0 | conversions | as above |
-| bad conversions, -1 dBFS sine at 7/16 of the clock (`function_typical`) | 0 | - | 0 | - | conversions | as above, tt only |
-| power, vdd and references (`power`) | <= 3.6 | - | 0.96 | - | mW | as above, tt only |
-| OTA low-frequency gain (`ota_gain`) | >= 76 | 82.8 (ss_hot) | 86.9 | 90.3 | dB | OTA extracted |
-| loop phase margin, differential (`ota_pm`) | >= 60 | 67.3 (ff_cold) | 69.6 | 73.6 | deg | OTA and array extracted |
-| loop phase margin, common mode (`cmfb_pm`) | >= 45 | 71.8 (ff_cold) | 73.4 | 73.6 | deg | as above |
-| feedback factor, 20 log(1/beta) (`feedback_factor`) | 17 to 22 | 19.8 | 20.1 | 20.3 | dB | as above |
-| comparator offset, untrimmed (`comp_offset_untrimmed`) | - | 19.5 | 52.5 | 61.5 (ss_hot) | mV, worst of 14 | schematic |
-| comparator offset after trim (`comp_offset_trimmed`) | <= 6 | 0.94 | 2.81 | 4.06 (ff_cold) | mV, worst of 14 | schematic |
-| bias start-up (`startup`) | <= 2 | 0 | 0 | 0.15 (ss_hot) | us | schematic |
-| select margin before phi2 (`select_margin`) | >= 0.3 | 1.13 (ss_cold) | 1.69 | 2.36 | ns | transistors, OTA and array extracted |
+| residue error beside each transition (`residue_error`) | <= 0.3 | 0.012 | 0.041 | 0.117 (ss_cold) | %FS | transistors |
+| bad conversions, staircase (`function`) | 0 | 0 | 0 | 0 | conversions | transistors |
+| bad conversions, -1 dBFS sine at 7/16 of the clock (`function_typical`) | 0 | - | 0 | - | conversions | transistors, tt only |
+| power, vdd and references (`power`) | <= 3.6 | - | 0.96 | - | mW | transistors, tt only |
+| DNL yield, +-0.75 LSB and no missing code (`dnl`) | >= 95 | 100 | - | 100 | % of 200 draws | model, ss_hot and ss_cold |
+| DNL yield, +-0.5 LSB (`dnl_stretch`) | >= 95 (stretch) | 100 | - | 100 | % of 200 draws | model, ss_hot and ss_cold |
+| worst DNL of any draw | - | 0.19 | - | 0.19 | LSB | model, ss_hot and ss_cold |
+| SNDR at -1 dBFS, 4.90 MHz, 10th lowest of 200 (`sndr`) | >= 56 | 59.17 (ss_hot) | - | 59.61 | dB | model, noise from .noise |
+| SNDR stretch (`sndr_stretch`) | >= 59 (stretch) | 59.17 (ss_hot) | - | 59.61 | dB | as above |
+| model against transistors beside the transitions (`agreement`) | <= 0.1 | 0.014 | 0.019 (part 3) | - | %FS | model and transistors, tt only (0.015 to 0.028 without the static terms) |
+| OTA low-frequency gain (`ota_gain`) | >= 76 | 82.8 (ss_hot) | 86.9 | 90.3 | dB | transistors, OTA extracted |
+| loop phase margin, differential (`ota_pm`) | >= 60 | 67.3 (ff_cold) | 69.6 | 73.6 | deg | transistors |
+| loop phase margin, common mode (`cmfb_pm`) | >= 45 | 71.8 (ff_cold) | 73.4 | 73.6 | deg | transistors |
+| feedback factor, 20 log(1/beta) (`feedback_factor`) | 17 to 22 | 19.8 | 20.1 | 20.3 | dB | transistors |
+| comparator offset, untrimmed (`comp_offset_untrimmed`) | - | 19.5 | 52.5 | 61.5 (ss_hot) | mV, worst of 14 | transistors, schematic |
+| comparator offset after trim (`comp_offset_trimmed`) | <= 6 | 0.94 | 2.81 | 4.06 (ff_cold) | mV, worst of 14 | transistors, schematic |
+| bias start-up (`startup`) | <= 2 | 0 | 0 | 0.15 (ss_hot) | us | transistors, schematic |
+| select margin before phi2 (`select_margin`) | >= 0.3 | 1.09 (ss_cold) | 1.66 | 2.24 | ns | transistors |
 | input TG on-resistance (`input_switch_ron`) | <= 2 | 0.16 | 0.29 | 1.81 (ss_cold) | kohm | schematic |
 | DAC TGs on-resistance (`dac_switch_ron`) | <= 5 | 0.96 | 1.22 | 3.82 (ss_cold) | kohm | schematic |
 | feedback TG on-resistance (`feedback_switch_ron`) | <= 5 | 0.20 | 0.37 | 2.23 (ss_cold) | kohm | schematic |
 | output reset TG on-resistance (`reset_switch_ron`) | <= 5 | 0.23 | 0.55 | 3.82 (ss_cold) | kohm | schematic |
 | CMFB TGs on-resistance (`cmfb_switch_ron`) | <= 5 | 0.41 | 0.79 | 4.22 (ss_cold) | kohm | OTA extracted |
-| logic setup slack, routed (`flow_setup`) | >= 0 | 0.29 (slow corner) | - | - | ns | OpenROAD, stock flow |
-| logic hold slack, routed (`flow_hold`) | >= 0 | 0.11 (fast corner) | - | - | ns | as above |
-| DNL, SNDR, model agreement | see the specification | - | - | - | - | not built yet |
+| logic self-checks failed (`logic_bench`) | 0 | - | 0 | - | failures | RTL in Icarus, the model's comparators |
+| logic outputs unknown after reset (`logic_reset`) | 0 | - | 0 | - | outputs | RTL in Icarus |
+| logic setup slack, routed (`flow_setup`) | >= 0 | 0.247 (slow corner) | - | - | ns | OpenROAD, stock flow |
+| logic hold slack, routed (`flow_hold`) | >= 0 | 0.122 (fast corner) | - | - | ns | as above |
+| routed logic's violations (`flow_violations`) | 0 | - | 0 | - | violations | as above |
 
 "min" and "max" are the least and greatest figure of the corners; where a limit is a maximum, the
-worst is the max column, and where it is a minimum, the min column, with its corner named.
+worst is the max column, and where it is a minimum, the min column, with its corner named. The typical
+residue error is the worst of tt's four parts; "transistors" means the OTA and the array extracted.
+
+The model's parameters at its two corners, from its own block runs (`signoff sim
+signoff/mbark_stage.toml model --corner ss_hot`, and ss_cold):
+
+| parameter | ss_hot | ss_cold | block run |
+|---|---|---|---|
+| A0 | 82.8 dB | 85.5 dB | the loop bench's network, AC |
+| loop crossover | 40.2 MHz | 33.0 MHz | the same; the settling time constant is 1 / (2 pi f) |
+| unit capacitance (16 units) | 135.9 fF | 135.9 fF | the array alone, AC |
+| top-plate parasitic | 267 fF | 242 fF | from 20 log(1/beta) of the loop network |
+| trim step | +1.83 mV | +1.30 mV | comparator 8 on the ladder, codes 48 and 80 |
+| input-referred noise of a conversion | 149 uV rms | 125 uV rms | .noise: sampled 96 / 83 uV, amplifier 914 / 746 uV at the output |
+| capacitor mismatch | 0.111 % | 0.111 % | the kit's cap_cmim model, 1 % / sqrt(81 um2) |
+
+ngspice has no periodic noise analysis and its devices are silent in transient, so the noise is an
+estimate from .noise. The comparator offsets of the draws have sigma 15 mV, the plan's untrimmed
+bound, and each draw is calibrated by the engine's search with the measured step and sign.
 
 ### Clock edges
 
@@ -113,16 +147,34 @@ All from the clock generator's schematic, in the same run.
 
 ## Plots
 
+Drawn by `make datasheet-plots` (`mbark/datasheet_plots.py`) from the run above.
+
 Residue beside each of the 14 code transitions and at the ends of the range, at the four corners,
-against the ideal transfer (top), and its error (bottom, the limit dashed). Drawn by
-`make datasheet-plots` (`mbark/datasheet_plots.py`) from the run above.
+against the ideal transfer (top), and its error (bottom, the 0.3 %FS limit dashed); the model at tt,
+given each point's decided code, drawn over it (x, top) with its difference from the transistors
+(x, bottom).
 
 ![Residue](datasheet_residue.png)
 
+Loop gain and phase of the amplification phase at the model's corners (the model bench's loop run:
+OTA and array extracted).
+
+![Loop gain](datasheet_loop.png)
+
 Offsets of the fourteen comparators at code 64 and after the trim search, every mismatch sample at
-the four corners (the same run and script; the 6 mV limit dashed).
+the four corners (the 6 mV limit dashed).
 
 ![Offsets](datasheet_offsets.png)
+
+Worst DNL of each of the 200 capacitor draws of the model at ss_hot and ss_cold (the 0.5 and
+0.75 LSB limits dashed).
+
+![DNL](datasheet_dnl.png)
+
+Spectrum of the draw with the 10th lowest SNDR at ss_hot, a -1 dBFS sine at 4.90 MHz, 4096 points
+(model, with its noise).
+
+![Spectrum](datasheet_spectrum.png)
 
 One comparator's offset against its trim code at ss_cold, ss_hot and ff_cold (`make trim-sweep`).
 
@@ -132,6 +184,3 @@ The drawn OTA and capacitor array (`make layout-plots`).
 
 ![OTA layout](layout_ota.png)
 ![Capacitor array layout](layout_caparray.png)
-
-Not drawn yet: the OTA's loop gain and phase (the loop bench prints its figures but writes no
-curve), the DNL histogram and yield, and the SNDR spectrum, which come with the model.

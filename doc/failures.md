@@ -283,6 +283,15 @@ slowest corner and 20 minutes at most for any one run. Cause: about 2,400 PSP tr
    each. In the clean-clone CI run at commit 9879b3f a conversion took 53 to 68 s of CPU, and the
    whole `.ci/run` 33 minutes and 204 CPU-minutes on 8 cores (against 38 minutes and 217 CPU-minutes
    at commit f66d8ad, whose runs used the inner node sets).
+6. Gear of order 3 (`.option maxord=3`) on the first three conversions of residue part 1 at tt gave
+   the same 1,928 accepted and 662 rejected time points and 9,229 iterations as order 2 (209 s
+   against 215 s of CPU), so the option took no hold and was dropped. The run's own statistics put
+   the cost where it was: a quarter of the time points rejected, 3.6 iterations a point, over 90 %
+   of the time in device evaluation. What is left is the device count, and with it the plan's
+   25 s a conversion is out of reach: the decoder's kit cells (about 720 transistors) and the
+   comparators (924) are half of the stage's PSP devices, and both are needed as transistors in a
+   whole-stage run. The agree bench (four parts of 13 conversions at tt) adds about 52 CPU-minutes
+   to CI against the plan's 15.
 
 **Trimmed offset above 6 mV at ss_cold (fixed by the 7-bit trim).** Symptom: 14.4 mV in sample 7 at
 ss_cold, 2 of the 32 runs above 6 mV (the trim bench of the whole run; 4.1 mV at tt, 3.9 at ss_hot,
