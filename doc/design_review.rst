@@ -104,7 +104,9 @@ Severity is *blocking* where a binding row or the stage's function fails without
        transistor comparators, the ladder and the clock generator): cal_done after 115 clocks,
        0 differences between the engine's codes and the comparators' own decisions, every code
        within one step of the trim bench's (nominal models), no wrong flash conversion before or
-       after; README, calibration.
+       after. A second run with the kit's mismatch (sample 2) found codes from 46 to 80, again with
+       0 differences and no wrong flash conversion; no trim bench run shares its mismatch draw, so
+       those codes have no transistor reference. README, calibration.
    * - DR10
      - The common-mode loop's margin was not budgeted.
      - blocking

@@ -128,6 +128,19 @@ At 3 mV resolution the trim bench gives comparators 1 to 7 a nominal offset of -
 conversions there read the input at the sampling edge (before the fix in `doc/failures.md`, "Input
 still read inside the sampling edge").
 
+A second run drew the kit's mismatch (`signoff sim signoff/mbark_stage.toml calibration --corner tt
+--samples 2 -j 1`, sample 2; sample 1 was stopped unrun). The engine found codes from 46 to 80
+(comparators 1 to 14: 67 72 80 64 66 59 69 59 68 49 58 61 74 46), again with 0 differences from the
+comparators' own decisions, cal_done after 115 clocks, and no wrong flash conversion in 4 before and
+7 after. The calibration deck took 4,041 s of CPU. No trim bench run shares this deck's mismatch
+draw, so these codes have no transistor reference. The stage deck of the same run is a different
+netlist and draws its own mismatch, so the codes it was given are not its comparators': it decided
+-185 mV as code 2 (a bad conversion, residue 505 mV) and +85 mV as code 8, and its residues read
+-1.6 to -3.8 mV from the ideal at the decided codes (0.48 %FS). The residue deck run with mismatch
+at tt, part 1, two samples, showed the same: every point 2.3 to 4.4 mV low, 0.40 and 0.54 %FS against
+the residue_error row's 0.3 %FS (0.041 %FS without mismatch). The locked residue rows run without
+mismatch; this offset is open in `signoff/pending` (residue_mismatch) and `doc/failures.md`.
+
 In ngspice's d_cosim with Icarus, ports wider than 32 bits read as zeros (a 113-bit port hung
 ngspice), so the wrapper gives each trim word its own port; without a `` `timescale `` Icarus counts
 in seconds; the bridge passes changes only, so rst_n starts high and then falls; and XSPICE devices
@@ -281,9 +294,11 @@ project, lock compared, on 8 cores shared with one other simulation), a whole-st
 parts, 2 sine parts, and 4 agree parts of 13 conversions each (a static run of 5, then 8). The whole
 `.ci/run` took 53 minutes and 320 CPU-minutes (`/usr/bin/time`): the residue parts 176 CPU-minutes,
 the sine 26, the agree bench about 70. The earlier clean-clone runs, without the agree bench, took
-33 to 37 minutes and 204 to 230 CPU-minutes at 53 to 68 s a conversion. This misses the budget of
-30 minutes on 8 cores and 150 CPU-minutes, at about 3 times the plan's 25 s a conversion; on a
-machine of 2 cores the CI would take over two hours (open, `signoff/pending` ci_budget,
+33 to 37 minutes and 204 to 230 CPU-minutes at 53 to 68 s a conversion. The final clean-clone run at commit
+aee75c7, the same way, took 47 minutes and 304 CPU-minutes at 67 to 83 s a conversion, with the same
+verdicts and figures to within 0.0003 %FS. This misses the budget of 30 minutes on 8 cores and 150
+CPU-minutes, at about 3 times the plan's 25 s a conversion; on a machine of 2 cores the CI would take
+over two hours (open, `signoff/pending` ci_budget,
 `doc/failures.md`).
 
 ### Logic timing

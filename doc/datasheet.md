@@ -116,6 +116,10 @@ corner.
 worst is the max column, and where it is a minimum, the min column, with its corner named. The typical
 residue error is the worst of tt's four parts; "transistors" means the OTA and the array extracted.
 
+The residue figures are without device mismatch, as the specification's rows are run. With the kit's
+mismatch the residue sits 2.3 to 4.4 mV low at every point (0.40 and 0.54 %FS in two samples at tt,
+part 1 of the staircase), over the 0.3 %FS limit; this is open (README, calibration).
+
 The model's parameters at its two corners, from its own block runs (`signoff sim
 signoff/mbark_stage.toml model --corner ss_hot`, and ss_cold):
 

@@ -181,6 +181,16 @@ hold the applied value; the sine, which moves up to 11 mV in 1 ns near Nyquist, 
 terms). Read again the same way, the residue waves of the clean-clone run at commit 5684fbe give
 0.012 to 0.040 %FS at tt instead of 0.12 to 0.16, and 0.117 at worst (ss_cold part 1) instead of 0.165.
 
+**Residue offset with mismatch (open).** Symptom: with the kit's mismatch the residue sits 2.3 to
+4.4 mV below the ideal at every point: 0.40 and 0.54 %FS in two samples of the residue deck at tt,
+part 1 (`signoff sim signoff/mbark_stage.toml residue --corner tt --at part=1 --samples 2`), and
+0.48 %FS in the calibration bench's stage deck, against the residue_error row's 0.3 %FS; without
+mismatch the same part reads 0.041 %FS. Cause: not yet split. That both samples sit low by about
+3 mV points at something common to the mismatch models rather than one seed's draw, but two samples
+do not show it; the OTA's input offset (which the first stage's short in phi1 holds, R2-1) and the
+switches' injection are the other candidates. The locked residue rows run without mismatch, so CI
+does not see it; it stands in `signoff/pending` (residue_mismatch).
+
 **phi2's feedthrough taken for a select change.** Symptom: the select margin read -0.17 to -0.25 ns
 at tt and ss_hot after phi2's delay had been lengthened. Cause: the margin was taken from the slope of the
 select lines above 1 V/ns; phi2's edge couples onto them through the switch drivers at up to 2 V/ns,
