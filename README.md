@@ -296,7 +296,8 @@ parts, 2 sine parts, and 4 agree parts of 13 conversions each (a static run of 5
 the sine 26, the agree bench about 70. The earlier clean-clone runs, without the agree bench, took
 33 to 37 minutes and 204 to 230 CPU-minutes at 53 to 68 s a conversion. The final clean-clone run at commit
 aee75c7, the same way, took 47 minutes and 304 CPU-minutes at 67 to 83 s a conversion, with the same
-verdicts and figures to within 0.0003 %FS. This misses the budget of 30 minutes on 8 cores and 150
+verdicts and figures to within 0.0003 %FS, and a last one at commit 5ac102e (documents only after
+aee75c7) took 44 minutes and 297 CPU-minutes with the same verdicts. This misses the budget of 30 minutes on 8 cores and 150
 CPU-minutes, at about 3 times the plan's 25 s a conversion; on a machine of 2 cores the CI would take
 over two hours (open, `signoff/pending` ci_budget,
 `doc/failures.md`).

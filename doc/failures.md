@@ -155,6 +155,13 @@ took longer in the stage than the clock generator's delay chain allowed. Fix: fo
 stages in phi2's delay chain (phi2 now rises 3.0 ns after cclk at tt and 3.5 ns at ss_cold, with a
 settling window of 45 ns or more at every corner).
 
+**Decoder over Liberty's fanout limit once the flow could not repair it.** Symptom: with the decoder
+fixed by dont_touch so that the flow times the decks' own cells, the flow reported max_fanout at
+each corner (4 violations): two buffers drove 10 loads each. Cause: the flow's repair had been
+splitting those nets, and now may not. Fix: the decoder's synthesis buffers every net to a fanout
+of 7, and `mbark/logic_netlist.py` fails on a net of more than 8 loads (102 cells; 0 violations,
+setup slack 0.247 ns at the slow corner).
+
 ## Residue
 
 **Residue taken after the next stage's switch kicked it.** Symptom: the settled residue moved by about
