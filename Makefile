@@ -55,13 +55,23 @@ signoff:
 bench: logic layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-# residue with a 4 mV OTA input offset at ss_hot, on a patched copy (a recorded run, not in CI)
-offset-windup: logic
+# MDAC residue with a 4 mV OTA input offset at ss_hot, on a patched copy (a recorded run, not in CI)
+offset-windup: layout
 	rm -rf build/offset_copy && mkdir -p build/offset_copy/build
 	git ls-files --cached --others --exclude-standard | tar -cf - -T - | tar -xf - -C build/offset_copy
-	cp build/mcs_decoder.sp build/offset_copy/build/
+	cp -r build/layout build/offset_copy/build/
 	cd build/offset_copy && patch -p1 < tests/cases/ota_offset_4mv.patch && \
 	  signoff sim signoff/mbark_stage.toml offset_windup --corner ss_hot
+
+# MDAC residue with the kit's mismatch at tt and ss_cold, part 1, two fixed-seed samples each, and a
+# table of each run's error and offset (a recorded run, not in CI). Its row may fail, so the table
+# script judges whether every run gave its figures and whether the samples differ.
+.PHONY: residue-mismatch
+residue-mismatch: layout
+	rm -rf build/residue_mismatch
+	-signoff sim mismatch/residue_mismatch.toml residue --corner tt,ss_cold --at part=1 --samples 2 -j 2 \
+	  --out build/residue_mismatch
+	$(PYTHON) -m mbark.residue_mismatch build/residue_mismatch
 
 # one comparator's trim curve at ss_cold, ss_hot and ff_cold against the plan's bounds, and its plot
 # (a recorded run, not in CI)

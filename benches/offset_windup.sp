@@ -1,8 +1,12 @@
-* offset_windup: alternating staircase for an OTA with an input offset
-* inputs (differential, V): 3 warm-up, then +0.390 -0.390 +0.335 -0.335 +0.285 -0.285
-.csparam nconv=9
+* offset_windup: alternating staircase of the MDAC for an OTA with an input offset
+
+* Three warm-ups (0, +0.2 V, -0.2 V), then +-0.39, +-0.335 and +-0.285 V with the sign
+* alternating, each at the code of an ideal flash. Run on a copy with tests/cases/ota_offset_4mv.patch
+* (make offset-windup): the offset must give the same residue error at every point, not one that
+* grows with the swing of the conversion before.
 .csparam nwarm=3
-vinp_s vinp_src 0 pwl(0 {vcm+0.0000} 112.0n {vcm+0.0000} 113.0n {vcm+0.1000} 212.0n {vcm+0.1000} 213.0n {vcm-0.1000} 312.0n {vcm-0.1000} 313.0n {vcm+0.1950} 412.0n {vcm+0.1950} 413.0n {vcm-0.1950} 512.0n {vcm-0.1950} 513.0n {vcm+0.1675} 612.0n {vcm+0.1675} 613.0n {vcm-0.1675} 712.0n {vcm-0.1675} 713.0n {vcm+0.1425} 812.0n {vcm+0.1425} 813.0n {vcm-0.1425})
-vinn_s vinn_src 0 pwl(0 {vcm+0.0000} 112.0n {vcm-0.0000} 113.0n {vcm-0.1000} 212.0n {vcm-0.1000} 213.0n {vcm+0.1000} 312.0n {vcm+0.1000} 313.0n {vcm-0.1950} 412.0n {vcm-0.1950} 413.0n {vcm+0.1950} 512.0n {vcm+0.1950} 513.0n {vcm-0.1675} 612.0n {vcm-0.1675} 613.0n {vcm+0.1675} 712.0n {vcm+0.1675} 713.0n {vcm-0.1425} 812.0n {vcm-0.1425} 813.0n {vcm+0.1425})
-.include $ROOT/benches/stage_harness.sp
+.csparam partc={part}
+.include $ROOT/benches/offset_windup_forced.inc
+
+.include $ROOT/benches/mdac_harness.sp
 .end

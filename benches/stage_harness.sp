@@ -11,6 +11,7 @@
 + v(xdut.seln1) v(xdut.seln2) v(xdut.seln3) v(xdut.seln4) v(xdut.seln5) v(xdut.seln6) v(xdut.seln7) v(xdut.seln8)
 + v(xdut.selcm1) v(xdut.selcm2) v(xdut.selcm3) v(xdut.selcm4) v(xdut.selcm5) v(xdut.selcm6) v(xdut.selcm7) v(xdut.selcm8)
 
+.include $ROOT/circuit/mdac.sp
 .include $ROOT/circuit/mbark_stage.sp
 .include $ROOT/build/mcs_decoder.sp
 
@@ -55,8 +56,8 @@ rinn vinn_src vinn 50
 * source pulls ctrl there over the first 10 ns of the first phi1 and then lets go (a ramp from 5 to
 * 10 ns), clamped as in the loop bench. It carries nothing in the operating point, which has no
 * solution with the CMFB loop closed at ss_cold, nor after 10 ns.
-bpreset 0 xdut.xota.ctrl i = 1e-3 * max(0, min(1, min(time/1e-9, (10e-9 - time)/5e-9)))
-+ * (max(0.1, min(0.8, v(xdut.vbn) + (v(voutp) + v(voutn))/2 - v(vcm))) - v(xdut.xota.ctrl))
+bpreset 0 xdut.xmdac.xota.ctrl i = 1e-3 * max(0, min(1, min(time/1e-9, (10e-9 - time)/5e-9)))
++ * (max(0.1, min(0.8, v(xdut.xmdac.vbn) + (v(voutp) + v(voutn))/2 - v(vcm))) - v(xdut.xmdac.xota.ctrl))
 
 * ladder taps at the operating point: at ss_cold the operating point fails without them
 .nodeset v(xdut.t3)=0.4375 v(xdut.t5)=0.4625 v(xdut.t7)=0.4875 v(xdut.t9)=0.5125 v(xdut.t11)=0.5375
@@ -82,8 +83,8 @@ bpreset 0 xdut.xota.ctrl i = 1e-3 * max(0, min(1, min(time/1e-9, (10e-9 - time)/
 .ic v(xdut.q14)=0 v(xdut.qb14)={vdd}
 
 * phase-1 state of the clocks at the operating point
-.nodeset v(xdut.phi1)={vdd} v(xdut.phi1b)=0 v(xdut.phi1e)={vdd} v(xdut.phi1eb)=0 v(xdut.phi2)=0
-.nodeset v(xdut.phi2b)={vdd} v(phi2e)=0 v(phi2eb)={vdd} v(xdut.cclk)=0
+.nodeset v(xdut.xmdac.phi1)={vdd} v(xdut.xmdac.phi1b)=0 v(xdut.phi1e)={vdd} v(xdut.xmdac.phi1eb)=0 v(xdut.phi2)=0
+.nodeset v(xdut.xmdac.phi2b)={vdd} v(phi2e)=0 v(phi2eb)={vdd} v(xdut.cclk)=0
 
 * the stage; the calibration engine is idle: trims at code 64 and cal pins low, tied to the rails
 xdut vinp vinn vrefp vrefn vcm clk rst_n code0 code1 code2 code3 voutp voutn phi2e phi2eb

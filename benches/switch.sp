@@ -4,6 +4,10 @@
 .param lev=0.6 cmfb_lev=0.35 step=1m
 .csparam vddc={vdd}
 
+* 1 Tohm from every node to ground: with every phase held, some of the drawn OTA's inner nodes have no
+* DC path, and the first operating point found its matrix singular
+.option rshunt=1e12
+
 * supplies and references of the array's gates
 vsup vdd 0 {vdd}
 vrefp vrefp 0 0.8
@@ -57,6 +61,20 @@ voutn ooutn 0 {0.6+step}
 vobn ovbn 0 {cmfb_lev}
 vctl xota.ctrl 0 {cmfb_lev+step}
 xota oin oin ooutp ooutn ocm hi 0 hi 0 obp obpc obnc ovbn vdd 0 ota
+
+* hold the first stage's outputs near mid-rail: with its outputs and ctrl forced nothing sets them,
+* and they sat anywhere from 0.05 to 1.03 V over the corners; they carry none of the probed currents
+vo1 o1 0 0.5
+ro1p xota.o1p o1 10k
+ro1n xota.o1n o1 10k
+
+* start the bias core, the OTA and the three probed select drivers near their working point over the
+* corners: without these, and the hold above, the operating points at ss_cold converged only through
+* ngspice's transient fallback
+.nodeset v(xb.pg)={vdd-0.5} v(xb.nn)=0.33 v(xb.ny)=0.3 v(xb.ns)=0.07 v(xb.ncg)=0.59 v(xb.su)=0.004
+.nodeset v(obp)={vdd-0.5} v(obpc)={vdd-0.75} v(obnc)=0.53 v(obn)=0.33 v(ocmi)=0.25 v(xota.pcm)={vdd-0.53}
+.nodeset v(xota.o1p)=0.5 v(xota.o1n)=0.5
+.nodeset v(xsw.efb1)={vdd} v(xsw.efbb1)=0 v(xsw.ep2)={vdd} v(xsw.epb2)=0 v(xsw.ecm4)={vdd} v(xsw.ecmb4)=0
 
 .control
 let input_kohm = 0

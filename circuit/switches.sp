@@ -47,6 +47,15 @@ xn bot en ref vss sg13_lv_nmos w=3u l=0.13u as=0.87p ad=0.87p ps=6.58u pd=6.58u
 xp bot enb ref vdd sg13_lv_pmos w=1u l=0.13u as=0.29p ad=0.29p ps=2.58u pd=2.58u
 .ends switches_tglo
 
+* top-plate switches to vcmi and between the summing nodes; phi1e
+.subckt switches_top topp topn vcmi phi1e vss
+* 2u: 1.0 kohm at vcmi 0.25 V, ss_cold; small, so little charge lands on the summing node
+xtopp topp phi1e vcmi vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+xtopn topn phi1e vcmi vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
+* 4u: 0.45 kohm, carries the differential sampling current; its charge splits equally
+xshort topp phi1e topn vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+.ends switches_top
+
 * select driver: en = phi2 AND sel, for both sides' TGs of one select
 .subckt switches_drive sel phi2 en enb vdd vss
 * NAND stack 2u: up to 24u of PMOS gates and the inverter; the TGs close 0.2 ns after phi2 at tt, 0.34 ns at ss_cold
@@ -71,11 +80,7 @@ xcwenb enb vss cparasitic c=10f
 + vdd vss
 
 * top plates to vcmi and to each other; opening them is the sampling instant
-* 2u: 1.0 kohm at vcmi 0.25 V, ss_cold; small, so little charge lands on the summing node
-xtopp topp phi1e vcmi vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-xtopn topn phi1e vcmi vss sg13_lv_nmos w=2u l=0.13u as=0.58p ad=0.58p ps=4.58u pd=4.58u
-* 4u: 0.45 kohm, carries the differential sampling current; its charge splits equally
-xshort topp phi1e topn vss sg13_lv_nmos w=4u l=0.13u as=1.16p ad=1.16p ps=8.58u pd=8.58u
+xtop topp topn vcmi phi1e vss switches_top
 
 * OTA outputs to vcm in phi1
 xrstp outp vcm phi1 phi1b vdd vss switches_tgmid

@@ -1,4 +1,4 @@
-"""agree: model against transistors beside the code transitions"""
+"""agree: model against transistors at the code transitions, the flash's decision forced"""
 
 import os
 import re
@@ -8,22 +8,18 @@ from pathlib import Path
 
 import numpy as np
 
-from mbark import command
-from mbark.residue import (DC_INPUT_LEAD, FULL_SCALE, MeasurementError, conversions, read_layout, read_wave,
-                           simulator_cost)
+from mbark import command, forced
+from mbark.residue import (FULL_SCALE, ON_THRESHOLD, MeasurementError, mdac_conversions, read_mdac_layout,
+                           read_wave, simulator_cost)
 
 ROOT = Path(__file__).resolve().parents[1]
-POINTS_DECK = ROOT / "benches/agree.sp"
-STATIC_DECK = ROOT / "benches/agree_static.sp"
-DECODER = ROOT / "build/mcs_decoder.sp"
+DECK = ROOT / "benches/agree.sp"
 MODEL_SOURCES = [ROOT / "model/agree_tb.sv", ROOT / "model/mbark_stage_model.sv", ROOT / "rtl/mcs_decoder.sv"]
 CELL_SPICE = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 FIRST_EDGE = 10e-9
 COMPARATORS = 14
-# a compared point lies 10 mV from a transition at the nominal vref; the static points 15 mV from any
-BESIDE_LOW = 0.009
-BESIDE_HIGH = 0.011
+# a compared point lies on a threshold at the nominal vref; the static points 15 mV from any
 STATIC_CLEAR = 0.012
 # least difference of the model's residues at the two static points of one sign, volts
 STATIC_SPREAD = 0.05
@@ -44,31 +40,31 @@ def say(*words):
 
 
 def transition_distance(vin, vref):
-    """Distance of vin from the nearest of the 14 thresholds (2k - 15) vref / 16."""
-    thresholds = (2 * np.arange(1, COMPARATORS + 1) - 15) * vref / 16
-    return float(np.min(np.abs(vin - thresholds)))
+    """Distance of vin from the nearest of the 14 thresholds (2k - 15) vref / 16, and that k."""
+    distances = np.abs(vin - (2 * np.arange(1, COMPARATORS + 1) - 15) * vref / 16)
+    return float(np.min(distances)), int(np.argmin(distances)) + 1
 
 
-def check_points(records, beside, vref):
-    """Every point's decided code must be readable; compared points sit beside a transition,
-    static points away from every transition, both placed by the decks at the nominal vref."""
+def check_points(records, on_threshold, vref):
+    """Compared points sit on a threshold at one of its two codes, static points away from every
+    threshold, both placed by the deck at the nominal vref."""
     if not records:
         raise AgreeError("no conversion to compare")
     for r in records:
-        if not r["code_valid"] or r["code"] != r["high"] or r["bubble"]:
-            raise AgreeError(f"conversion {r['index']}: no clean decided code (code {r['code']}, "
-                             f"{r['high']} comparators high)")
-        distance = transition_distance(r["vin"], vref)
-        if beside and not BESIDE_LOW <= distance <= BESIDE_HIGH:
+        distance, k = transition_distance(r["vin"], vref)
+        if on_threshold and distance > ON_THRESHOLD:
             raise AgreeError(f"conversion {r['index']}: vin {1e3 * r['vin']:+.2f} mV is {1e3 * distance:.2f} mV "
-                             "from a nominal transition, not beside it")
-        if not beside and distance < STATIC_CLEAR:
+                             "from a nominal threshold, not on it")
+        if on_threshold and r["code"] not in (k - 1, k):
+            raise AgreeError(f"conversion {r['index']}: vin {1e3 * r['vin']:+.2f} mV on threshold {k} at code "
+                             f"{r['code']}, not {k - 1} or {k}")
+        if not on_threshold and distance < STATIC_CLEAR:
             raise AgreeError(f"conversion {r['index']}: vin {1e3 * r['vin']:+.2f} mV is {1e3 * distance:.2f} mV "
-                             "from a nominal transition")
+                             "from a nominal threshold")
 
 
 def write_model_points(path, records):
-    """One 'vin vref level' line a point, level = the transistors' decided code."""
+    """One 'vin vref level' line a point, level = the code forced on the transistors."""
     with open(path, "w") as handle:
         for r in records:
             handle.write(f"{r['vin']:.9e} {r['vref']:.9e} {r['code']}\n")
@@ -125,20 +121,16 @@ def static_terms(records, model):
 
 
 def compare(records, model):
-    """Largest residue difference at the same decided code, in % of full scale, and the code
-    mismatches: points where the model's own flash decides another code. A mismatch is counted
-    apart; its residues are still compared at the transistors' code."""
+    """Largest residue difference at the same forced code, in % of full scale."""
     if not records or len(records) != len(model):
         raise AgreeError("no points to compare, or unequal lists")
     rows = []
     for r, m in zip(records, model):
         if m["level"] != r["code"]:
             raise AgreeError(f"point {r['index']}: model at code {m['level']}, transistors at {r['code']}")
-        rows.append(dict(r, model=m["residue"], diff=r["residue"] - m["residue"], flash=m["flash"],
-                         mismatch=m["flash"] != r["code"]))
+        rows.append(dict(r, model=m["residue"], diff=r["residue"] - m["residue"]))
     worst = max(rows, key=lambda row: abs(row["diff"]))
-    return dict(diff_pct_fs=100 * abs(worst["diff"]) / FULL_SCALE, worst=worst,
-                mismatches=sum(row["mismatch"] for row in rows)), rows
+    return dict(diff_pct_fs=100 * abs(worst["diff"]) / FULL_SCALE, worst=worst), rows
 
 
 # ---- the model in Icarus -----------------------------------------------------------
@@ -154,7 +146,7 @@ def compile_model(folder):
 
 
 def run_model(program, folder, name, records, terms=None):
-    """The model at each point's vin, vref and decided code, with the static terms if given."""
+    """The model at each point's vin, vref and forced code, with the static terms if given."""
     points = os.path.abspath(os.path.join(folder, f"{name}_points.txt"))
     results = os.path.abspath(os.path.join(folder, f"{name}_results.txt"))
     write_model_points(points, records)
@@ -181,13 +173,12 @@ def write_spiceinit(folder):
 
 
 def cell_includes(netlist):
-    """The kit's standard cells, unless the cells netlist defines those of the decoder already.
+    """The kit's standard cells, unless the cells netlist defines those of the select lines already.
 
-    A command bench's netlist holds only the cells that it lists, and the decoder netlist that the
-    harness includes is made of the kit's standard cells."""
+    A command bench's netlist holds only the cells that it lists, and the select lines of the
+    deck are driven by the kit's standard cells."""
     defined = set(re.findall(r"^\.subckt\s+(\S+)", Path(netlist).read_text(), re.MULTILINE | re.IGNORECASE))
-    used = set(re.findall(r"\b(sg13g2_\w+)\s*$", DECODER.read_text(), re.MULTILINE))
-    if not used or used <= defined:
+    if set(forced.DRIVERS.values()) <= defined:
         return []
     return [os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), CELL_SPICE)]
 
@@ -203,10 +194,10 @@ def write_deck(folder, source, header, netlist):
     return deck
 
 
-def simulate(folder, source, header, netlist, vdd, period):
-    """One whole-stage run; its judged conversions and its cost."""
+def simulate(folder, source, header, netlist):
+    """One run of the MDAC deck."""
     os.makedirs(folder, exist_ok=True)
-    for stale in ("stage_wave.txt", "run.log"):
+    for stale in ("mdac_wave.txt", "run.log"):
         if os.path.exists(os.path.join(folder, stale)):
             os.remove(os.path.join(folder, stale))
     write_spiceinit(folder)
@@ -220,23 +211,36 @@ def simulate(folder, source, header, netlist, vdd, period):
     trouble = [line.strip() for line in open(log) if TROUBLE.search(line)]
     if done.returncode != 0 or trouble:
         raise AgreeError(f"ngspice on {Path(source).name}: exit {done.returncode}; " + " | ".join(trouble[:5]))
-    return read_run(folder, vdd, period)
 
 
-def read_run(folder, vdd, period):
-    """The judged conversions of a finished run and its simulator cost."""
+def read_run(folder, vdd, period, part):
+    """The conversions after the warm-up of a finished run, with the codes that the select lines
+    carried, and the run's simulator cost."""
     log = os.path.join(folder, "run.log")
-    warm, count = read_layout(log)
-    wave = read_wave(os.path.join(folder, "stage_wave.txt"))
-    records = conversions(wave, vdd, first_edge=FIRST_EDGE, period=period, count=count, input_lead=DC_INPUT_LEAD)
+    warm, count = read_mdac_layout(log, part)
+    wave = read_wave(os.path.join(folder, "mdac_wave.txt"))
+    records = mdac_conversions(wave, vdd, first_edge=FIRST_EDGE, period=period, count=count)
     return records[warm:], simulator_cost(log, count)
+
+
+def split_record(records, part):
+    """Static points and compared points of a part's record, checked against the part's schedule."""
+    schedule, static = forced.agree_schedule(part)
+    expected = schedule[1:]
+    if len(records) != len(expected):
+        raise AgreeError(f"{len(records)} conversions after the warm-up, the part has {len(expected)}")
+    for r, (vin, level) in zip(records, expected):
+        if r["code"] != level:
+            raise AgreeError(f"conversion {r['index']}: the select lines carried code {r['code']}, "
+                             f"the deck forces {level} at {1e3 * vin:+g} mV")
+    return records[:static], records[static:]
 
 
 # ---- the bench ---------------------------------------------------------------------
 
 
 def settings():
-    folder, header, netlist = command.files(AgreeError, [DECODER])
+    folder, header, netlist = command.files(AgreeError)
     vdd = command.number("SIGNOFF_VDD", AgreeError)
     period = 1 / command.number("SIGNOFF_FCLK", AgreeError)
     part = command.number("SIGNOFF_PART", AgreeError)
@@ -250,14 +254,14 @@ def listing(rows):
     for row in rows:
         say(f"point {row['index'] - 1}: vin {1e3 * row['vin']:+8.3f} mV vref {1e3 * row['vref']:.2f} mV "
             f"code {row['code']:2d} residue {1e3 * row['residue']:+8.3f} mV model {1e3 * row['model']:+8.3f} mV "
-            f"diff {1e3 * row['diff']:+.3f} mV" + (f" model flash {row['flash']}: CODE MISMATCH" if row["mismatch"] else ""))
+            f"diff {1e3 * row['diff']:+.3f} mV")
 
 
 def write_table(path, rows, plain):
     with open(path, "w") as handle:
-        handle.write("point,vin_v,vref_v,code,flash,residue_v,model_v,diff_mv,model_nostatic_v,diff_nostatic_mv\n")
+        handle.write("point,vin_v,vref_v,code,residue_v,model_v,diff_mv,model_nostatic_v,diff_nostatic_mv\n")
         for row, bare in zip(rows, plain):
-            handle.write(f"{row['index'] - 1},{row['vin']:.6f},{row['vref']:.6f},{row['code']},{row['flash']},"
+            handle.write(f"{row['index'] - 1},{row['vin']:.6f},{row['vref']:.6f},{row['code']},"
                          f"{row['residue']:.6f},{row['model']:.6f},{1e3 * row['diff']:.4f},"
                          f"{bare['model']:.6f},{1e3 * bare['diff']:.4f}\n")
 
@@ -267,23 +271,24 @@ def measure():
     say(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, part {part}")
     program = compile_model(folder)
 
-    # static terms from the stage inside one code of each sign
-    say("static run: 1 warm-up and 4 conversions at +-0.19 V and +-0.21 V")
-    static, static_cost = simulate(os.path.join(folder, "static"), STATIC_DECK, header, netlist, vdd, period)
-    check_points(static, beside=False, vref=vref)
+    # one run: a warm-up, the static points, then the part's threshold points
+    schedule, count = forced.agree_schedule(part)
+    say(f"MDAC run: 1 warm-up, {count} static points at D = +-4, {len(schedule) - 1 - count} threshold points")
+    run = os.path.join(folder, "mdac")
+    simulate(run, DECK, header, netlist)
+    records, cost = read_run(run, vdd, period, part)
+    static, points = split_record(records, part)
+    check_points(static, on_threshold=False, vref=vref)
+    check_points(points, on_threshold=True, vref=vref)
+    say(f"MDAC run: {len(records) + 1} conversions, {cost['cpu_s_per_conversion']:.1f} s of CPU a conversion")
+
+    # static terms from the head of the same record
     static_model = run_model(program, folder, "static", static)
     terms = static_terms(static, static_model)
     for r, m in zip(static, static_model):
         say(f"static {r['index'] - 1}: vin {1e3 * r['vin']:+.3f} mV code {r['code']} residue "
             f"{1e3 * r['residue']:+.3f} mV model {1e3 * m['residue']:+.3f} mV")
-    say("static terms: " + ", ".join(f"{name} {value:+.4g}" for name, value in terms.items())
-        + f" ({static_cost['cpu_s_per_conversion']:.1f} s of CPU a conversion)")
-
-    # the transistors beside the transitions
-    say("transition run: 1 warm-up and the part's conversions 10 mV beside the transitions")
-    points, cost = simulate(os.path.join(folder, "points"), POINTS_DECK, header, netlist, vdd, period)
-    check_points(points, beside=True, vref=vref)
-    say(f"transition run: {len(points)} points, {cost['cpu_s_per_conversion']:.1f} s of CPU a conversion")
+    say("static terms: " + ", ".join(f"{name} {value:+.4g}" for name, value in terms.items()))
 
     # the model at the same codes, without and with the static terms
     figures_plain, plain = compare(points, run_model(program, folder, "nostatic", points))
@@ -293,9 +298,9 @@ def measure():
 
     print(f"residue_diff_pct_fs = {figures['diff_pct_fs']:.6g}")
     print(f"residue_diff_nostatic_pct_fs = {figures_plain['diff_pct_fs']:.6g}")
-    print(f"code_mismatches = {figures['mismatches']}")
     print(f"cpu_s_per_conversion = {cost['cpu_s_per_conversion']:.6g}")
     print(f"worst_vin_mv = {1e3 * figures['worst']['vin']:.6g}")
+    print(f"worst_code = {figures['worst']['code']}")
     print(f"points = {len(rows)}")
     print(f"vref_pins_v = {float(np.mean([r['vref'] for r in points])):.6g}")
     for name in STATIC_NAMES:

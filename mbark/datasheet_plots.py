@@ -20,7 +20,7 @@ def say(*words):
 
 
 def read_residue(run, corner):
-    """Every judged conversion of the residue staircase at one corner, over its four parts."""
+    """Every judged conversion of the residue deck at one corner, over its four parts."""
     points = []
     files = sorted(glob.glob(os.path.join(run, "spec", "residue", f"{corner}_part_*", "residue_points.csv")))
     if len(files) != 4:
@@ -36,7 +36,7 @@ def read_residue(run, corner):
 
 
 def read_agreement(run):
-    """Model and transistor residues at the same decided code, tt, over the agree bench's four parts."""
+    """Model and transistor residues at the same forced code, tt, over the agree bench's four parts."""
     points = []
     files = sorted(glob.glob(os.path.join(run, "spec", "agree", "tt_part_*", "agree_points.csv")))
     if len(files) != 4:
@@ -101,7 +101,7 @@ def plot_residue(run, target):
                label="model, tt")
     lower.plot([1e3 * p[0] for p in agreement], [p[3] for p in agreement], "x", ms=5, color="black")
     upper.set_ylabel("residue (mV)")
-    upper.set_title("Residue beside each code transition (transistors; model at tt)", fontsize=9)
+    upper.set_title("Residue at each code transition, both codes (MDAC; model at tt)", fontsize=9)
     upper.legend(fontsize=7, ncol=5, loc="lower center")
     upper.grid(alpha=0.3)
     limit = 0.003 * 800

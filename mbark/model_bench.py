@@ -9,12 +9,14 @@ import sys
 
 import numpy as np
 
-from mbark import command, dnl, sndr, trim
+from mbark import command, dnl, sampling, sndr, trim
 from mbark.residue import MeasurementError
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 LOOP_DECK = os.path.join(ROOT, "benches/loop.sp")
 SAMPLING_DECK = os.path.join(ROOT, "benches/model_sampling.sp")
+TRACKING_DECK = os.path.join(ROOT, "benches/sampling.sp")
+OFFSET_DECK = os.path.join(ROOT, "benches/ota_offset.sp")
 MODEL_SOURCES = [os.path.join(ROOT, path) for path in (
     "model/model_bench_tb.sv", "model/mbark_stage_model.sv", "model/backend_model.sv", "rtl/mcs_decoder.sv")]
 LOOP_GAIN = "loop_gain.txt"
@@ -27,8 +29,12 @@ CAPS = 8
 COMPARATORS = 14
 CODES = 1024
 
-# ramp of 16 hits a code and more, for the code density's least
-RAMP_POINTS = 16 * CODES + 64
+# Ramp of 16 hits a code, 16 LSB past each end. The OTA's offset moves the whole transfer by
+# Vos / beta at the residue, 1.5 LSB for each 1 mV at beta 0.105, so a ramp 2 LSB past the ends
+# left the end codes unreached in every draw above 1.2 mV (36 of 200 at ss_hot). 16 LSB covers an
+# offset of about 10 mV, ten times the OTA's sigma.
+RAMP_OVERDRIVE = 16
+RAMP_POINTS = 16 * (CODES + 2 * RAMP_OVERDRIVE)
 SINE_POINTS = 4096
 SINE_TARGET = 4.9e6
 SINE_DBFS = -1.0
@@ -38,6 +44,20 @@ SNDR_RANK = 10
 # The settling_window row holds phi2's high time at 40 ns or more at every corner, so the model
 # takes that bound, the shortest window the stage may have.
 SETTLING_WINDOW = 40e-9
+
+# The OTA's offset: its sigma from the ota_offset row's fixed-seed mismatch runs, one nominal run
+# for the part that every die shares, and a stream of its own for the draws, so that the
+# capacitor and comparator draws stay those of a model without it
+OFFSET_SAMPLES = 8
+OFFSET_SEED = 20261222
+# The offset deck walks the temperature from 25 C to the corner's, and prints its figure only when
+# the last point is the corner's and the servo holds: a singular step on the way is let pass.
+OFFSET_TOLERATED = re.compile(r"^Warning: singular matrix:", re.IGNORECASE)
+MISMATCH_FILES = ("MOSlv", "MOShv", "RES", "CAP", "HBT")
+LIB_LINE = re.compile(r"^(\.lib\s+(\S*/corner(\w+)\.lib)\s+)(\S+)\s*$", re.IGNORECASE)
+SEED_OPTION = re.compile(r"^(\.option\b.*\bseed\s*=\s*)(\d+)", re.IGNORECASE)
+INCLUDE_LINE = re.compile(r"^\s*\.include\s+(\S+)\s*$", re.IGNORECASE)
+SUBCKT_LINE = re.compile(r"^\s*\.subckt\s+(\S+)", re.IGNORECASE | re.MULTILINE)
 
 # An untrimmed offset's sigma needs a mismatch run of many comparators, which CI cannot afford:
 # the draws take the plan's bound of 15 mV (architecture, Matching). After the calibration what
@@ -96,8 +116,67 @@ def deck_body(path):
     return body[:cut[0]] if cut else body
 
 
-def run_deck(folder, name, header, netlist, body, control, names):
-    """Write and run one ngspice deck; returns the figures named."""
+def deck_control(path):
+    """The lines of a deck's .control section."""
+    with open(path) as handle:
+        text = handle.read()
+    if ".control" not in text or ".endc" not in text:
+        raise MeasurementError(f"{path} has no .control section")
+    return text.split(".control", 1)[1].split(".endc", 1)[0].splitlines()
+
+
+def block_body(path, netlist):
+    """A deck's body as signoff would run it: $ROOT is the project, and an .include of a project file
+    whose subcircuits the cell netlist already defines is left out."""
+    with open(netlist) as handle:
+        defined = {name.lower() for name in SUBCKT_LINE.findall(handle.read())}
+    body = []
+    for line in deck_body(path):
+        line = line.replace("$ROOT", ROOT)
+        match = INCLUDE_LINE.match(line)
+        if match:
+            with open(match.group(1)) as handle:
+                names = {name.lower() for name in SUBCKT_LINE.findall(handle.read())}
+            if names and names <= defined:
+                continue
+        body.append(line)
+    return body
+
+
+def mismatch_header(text, seed, pdk_root):
+    """The kit header with the mismatch sections of the kit's libraries and the given seed; a section
+    or a seed option that is not there fails."""
+    lines, switched, seeded = [], set(), False
+    for line in text.splitlines():
+        match = LIB_LINE.match(line.strip())
+        if match and match.group(3) in MISMATCH_FILES:
+            section = match.group(4)
+            if not section.lower().endswith("_mismatch"):
+                section += "_mismatch"
+            library = match.group(2)
+            with open(library) as handle:
+                if not re.search(rf"(?im)^\s*\.lib\s+{re.escape(section)}\s*$", handle.read()):
+                    raise MeasurementError(f"the kit's {os.path.basename(library)} has no section {section}")
+            line = match.group(1) + section
+            switched.add(match.group(3))
+        seed_match = SEED_OPTION.match(line.strip())
+        if seed_match:
+            line = SEED_OPTION.sub(lambda found: f"{found.group(1)}{seed}", line.strip())
+            seeded = True
+        lines.append(line)
+    missing = [name for name in MISMATCH_FILES if name not in switched]
+    if missing:
+        raise MeasurementError(f"the kit header loads no corner{missing[0]}.lib to draw mismatch from")
+    if not seeded:
+        raise MeasurementError("the kit header sets no seed")
+    if not pdk_root or not all(pdk_root in line for line in lines if LIB_LINE.match(line.strip())):
+        raise MeasurementError("the kit header's libraries are not under PDK_ROOT")
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(folder, name, header, netlist, body, control, names, tolerated=None):
+    """Write and run one ngspice deck; returns the figures named. Lines of trouble that match
+    tolerated are let pass, for a deck that checks its own result before it prints a figure."""
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write("\n".join([f"* model bench: {name}", f".include {header}", f".include {netlist}"]
@@ -107,7 +186,7 @@ def run_deck(folder, name, header, netlist, body, control, names):
     output = result.stdout + result.stderr
     with open(os.path.join(folder, f"{name}.log"), "w") as handle:
         handle.write(output)
-    trouble = [line for line in output.splitlines() if TROUBLE.search(line)]
+    trouble = [line for line in output.splitlines() if TROUBLE.search(line) and not (tolerated and tolerated.search(line))]
     if result.returncode != 0 or trouble:
         raise MeasurementError(f"{name}: ngspice failed ({result.returncode}): " + " | ".join(trouble[:5]))
     return figures_from(output.splitlines(), names)
@@ -185,6 +264,39 @@ def sampling_noise(folder, header, netlist):
                     ["sampling_noise"])["sampling_noise"]
 
 
+def tracking(folder, header, netlist):
+    """The sampling network's tracking fit and harmonics, from the sampling deck at the corner."""
+    run_deck(folder, "sampling", header, netlist, block_body(TRACKING_DECK, netlist), deck_control(TRACKING_DECK), [])
+    _, figures, fit, _, samples = sampling.run_figures(folder, log_name="sampling.log")
+    return figures, fit, len(samples)
+
+
+def ota_offsets(folder, header, netlist, pdk_root, count=OFFSET_SAMPLES):
+    """The OTA's offset in volts on the nominal models, and at mismatch seeds 1..count."""
+    body, control = block_body(OFFSET_DECK, netlist), deck_control(OFFSET_DECK)
+    nominal = run_deck(folder, "ota_offset_nominal", header, netlist, body, control,
+                       ["offset_signed_mv"], OFFSET_TOLERATED)["offset_signed_mv"] / 1e3
+    with open(header) as handle:
+        text = handle.read()
+    offsets = []
+    for seed in range(1, count + 1):
+        path = os.path.join(folder, f"header_mismatch_{seed}.spice")
+        with open(path, "w") as handle:
+            handle.write(mismatch_header(text, seed, pdk_root))
+        offsets.append(run_deck(folder, f"ota_offset_{seed}", path, netlist, body, control,
+                                ["offset_signed_mv"], OFFSET_TOLERATED)["offset_signed_mv"] / 1e3)
+        say(f"OTA offset, seed {seed}: {1e3 * offsets[-1]:+.4f} mV")
+    return nominal, np.array(offsets)
+
+
+def offset_sigma(offsets):
+    """Sample standard deviation of the mismatch runs' offsets."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.ndim != 1 or offsets.size < 2 or not np.all(np.isfinite(offsets)):
+        raise MeasurementError("an offset sigma needs at least two finite offsets")
+    return float(np.std(offsets, ddof=1))
+
+
 def trim_step(folder, header, netlist, vdd, vcm):
     """Signed trim step of one comparator in conversion mode, volts a code: positive raises the trip point."""
     bench = trim.Bench(folder, header, netlist, vdd, vcm, [STEP_COMPARATOR], name="trim_step")
@@ -225,22 +337,24 @@ def parameters(measured, vref):
                 systematic=caps / unit - 1)
 
 
-def draws(systematic, sigma, count=DRAWS, seed=SEED):
-    """Rows of draw number, noise seed, 16 capacitor errors and 14 comparator offsets."""
+def draws(systematic, sigma, count=DRAWS, seed=SEED, ota_nominal=0.0, ota_sigma=0.0, ota_seed=OFFSET_SEED):
+    """Rows of draw number, noise seed, 16 capacitor errors, 14 comparator offsets and the OTA's offset."""
     generator = np.random.default_rng(seed)
+    ota_generator = np.random.default_rng(ota_seed)
     rows = []
     for draw in range(1, count + 1):
         errors = systematic + sigma * generator.standard_normal(2 * CAPS)
         offsets = OFFSET_SIGMA * generator.standard_normal(COMPARATORS)
-        rows.append((draw, int(generator.integers(1, 2 ** 31 - 1)), errors, offsets))
+        ota = ota_nominal + ota_sigma * ota_generator.standard_normal()
+        rows.append((draw, int(generator.integers(1, 2 ** 31 - 1)), errors, offsets, ota))
     return rows
 
 
 def write_draws(path, rows):
     with open(path, "w") as handle:
-        for draw, noise_seed, errors, offsets in rows:
+        for draw, noise_seed, errors, offsets, ota in rows:
             handle.write(f"{draw} {noise_seed} " + " ".join(f"{x:.9e}" for x in errors) + " "
-                         + " ".join(f"{x:.9e}" for x in offsets) + "\n")
+                         + " ".join(f"{x:.9e}" for x in offsets) + f" {ota:.9e}\n")
 
 
 def build_model(folder):
@@ -304,8 +418,8 @@ def judge_draws(ramp_rows, sine_rows, cycles):
     for hits, codes in zip(ramp_rows, sine_rows):
         hits = np.asarray(hits)
         if hits.size == CODES and (hits[0] == 0 or hits[-1] == 0):
-            # The ramp runs 2 LSB past each end, so an end code with no hit is a missing code
-            # of the converter, not a short ramp: the draw fails with no DNL figure.
+            # The ramp runs RAMP_OVERDRIVE LSB past each end, so an end code with no hit is a
+            # missing code of the converter, not a short ramp: the draw fails with no DNL figure.
             worst.append(np.inf)
             missing.append(True)
             missing_counts.append(int(np.sum(hits == 0)))
@@ -349,6 +463,12 @@ def main():
             f"{1e6 * measured['amplifier_noise']:.1f} uV rms")
         measured["trim_step"] = trim_step(folder, header, netlist, vdd, vcm)
         say(f"trim step {1e3 * measured['trim_step']:+.3f} mV a code")
+        harmonics, fit, samples = tracking(folder, header, netlist)
+        say(f"sampling network: HD3 {harmonics['hd3_dbc']:.2f} dBc, THD {harmonics['thd_dbc']:.2f} dBc over {samples} samples; "
+            f"tau0 {1e12 * fit['tau0']:.2f} ps, tau1 {1e12 * fit['tau1']:.3f} ps/V, tau2 {1e12 * fit['tau2']:.2f} ps/V2")
+        ota_nominal, offsets = ota_offsets(folder, header, netlist, pdk_root)
+        ota_sigma = offset_sigma(offsets)
+        say(f"OTA offset: nominal {1e3 * ota_nominal:+.4f} mV, sigma {1e3 * ota_sigma:.4f} mV over {offsets.size} seeds")
 
         # set the model
         model = parameters(measured, vref)
@@ -357,7 +477,7 @@ def main():
             coefficient = cap_mismatch_coefficient(handle.read())
         sigma = coefficient / math.sqrt(area)
         say(f"capacitor sigma {100 * sigma:.4f} % at {area:g} um2 (kit: {100 * coefficient:g} % at 1 um2)")
-        rows = draws(model["systematic"], sigma)
+        rows = draws(model["systematic"], sigma, ota_nominal=ota_nominal, ota_sigma=ota_sigma)
         draws_path = os.path.join(folder, "draws.txt")
         write_draws(draws_path, rows)
 
@@ -367,31 +487,39 @@ def main():
         amplitude = FULL_SCALE / 2 * 10 ** (SINE_DBFS / 20)
         ramp_path = os.path.join(folder, "ramp.txt")
         sine_path = os.path.join(folder, "sine.txt")
+        plain_path = os.path.join(folder, "sine_nosampling.txt")
         settings = {key: model[key] for key in ("vref", "unit_cap", "top_parasitic", "open_loop_gain", "loop_tau",
                                                  "settling_window", "trim_step", "noise_rms")}
+        settings.update(sampling_tau0=fit["tau0"], sampling_tau1=fit["tau1"], sampling_tau2=fit["tau2"],
+                        sample_rate=rate, amplitude=amplitude)
         arguments = [binary, f"+draws={draws_path}", f"+ramp={ramp_path}", f"+sine={sine_path}",
-                   f"+ramp_points={RAMP_POINTS}", f"+sine_points={SINE_POINTS}", f"+sine_cycles={cycles}",
-                   f"+amplitude={amplitude:.9e}"] + [f"+{key}={value:.9e}" for key, value in settings.items()]
+                   f"+sine_plain={plain_path}", f"+ramp_points={RAMP_POINTS}", f"+ramp_overdrive={RAMP_OVERDRIVE}",
+                   f"+sine_points={SINE_POINTS}",
+                   f"+sine_cycles={cycles}"] + [f"+{key}={value:.9e}" for key, value in settings.items()]
         say(f"running {DRAWS} draws: ramp of {RAMP_POINTS} points, sine of {SINE_POINTS} at {frequency / 1e6:.4f} MHz")
         result = subprocess.run(arguments, cwd=folder, capture_output=True, text=True)
         if result.returncode != 0:
             raise MeasurementError(f"the model bench failed ({result.returncode}): {(result.stdout + result.stderr)[-800:]}")
         ramp = read_rows(ramp_path, DRAWS, COMPARATORS + CODES)
         sine = read_rows(sine_path, DRAWS, SINE_POINTS)
+        plain = read_rows(plain_path, DRAWS, SINE_POINTS)
 
-        # judge the draws
+        # judge the draws, and the sine without the tracking term
         trims = ramp[:, :COMPARATORS]
         figures, worst, missing, snd = judge_draws(ramp[:, COMPARATORS:], sine, cycles)
+        plain_snd = np.array([sndr.measure(codes, cycles, full_scale=CODES)["sndr_db"] for codes in plain])
+        figures["sndr_nosampling_db"] = rank_lowest(plain_snd)
         with open(os.path.join(folder, "draws.csv"), "w") as handle:
-            handle.write("draw,worst_abs_dnl_lsb,missing_codes,sndr_db,lowest_trim,highest_trim\n")
+            handle.write("draw,worst_abs_dnl_lsb,missing_codes,sndr_db,sndr_nosampling_db,ota_offset_mv,lowest_trim,highest_trim\n")
             for i in range(DRAWS):
-                handle.write(f"{i + 1},{worst[i]:.5f},{missing[i]},{snd[i]:.4f},{trims[i].min()},{trims[i].max()}\n")
-    except (OSError, MeasurementError, trim.TrimError) as error:
+                handle.write(f"{i + 1},{worst[i]:.5f},{missing[i]},{snd[i]:.4f},{plain_snd[i]:.4f},{1e3 * rows[i][4]:.4f},"
+                             f"{trims[i].min()},{trims[i].max()}\n")
+    except (OSError, ValueError, MeasurementError, trim.TrimError) as error:
         say(f"FAILED: {error}")
         return 1
 
     say(f"DNL yield {figures['dnl_yield_pct']:.1f} % (+-0.75 LSB), {figures['dnl05_yield_pct']:.1f} % (+-0.5 LSB); "
-        f"SNDR {SNDR_RANK}th lowest {figures['sndr_db']:.2f} dB")
+        f"SNDR {SNDR_RANK}th lowest {figures['sndr_db']:.2f} dB, {figures['sndr_nosampling_db']:.2f} dB without the tracking term")
     print(f"a0_db = {measured['a0_db']:.4f}")
     print(f"ugf_mhz = {measured['ugf_mhz']:.4f}")
     print(f"unit_cap_ff = {1e15 * model['unit_cap']:.4f}")
@@ -404,6 +532,14 @@ def main():
     print(f"dnl_yield_pct = {figures['dnl_yield_pct']:.2f}")
     print(f"dnl05_yield_pct = {figures['dnl05_yield_pct']:.2f}")
     print(f"sndr_db = {figures['sndr_db']:.3f}")
+    print(f"sndr_nosampling_db = {figures['sndr_nosampling_db']:.3f}")
+    print(f"sampling_hd3_dbc = {harmonics['hd3_dbc']:.3f}")
+    print(f"sampling_thd_dbc = {harmonics['thd_dbc']:.3f}")
+    print(f"sampling_tau0_ps = {1e12 * fit['tau0']:.4f}")
+    print(f"sampling_tau1_ps_per_v = {1e12 * fit['tau1']:.4f}")
+    print(f"sampling_tau2_ps_per_v2 = {1e12 * fit['tau2']:.4f}")
+    print(f"ota_offset_nominal_mv = {1e3 * ota_nominal:.4f}")
+    print(f"ota_offset_sigma_mv = {1e3 * ota_sigma:.4f}")
     if figures["worst_dnl_lsb"] is None:
         say("no draw reaches both end codes, so no worst DNL is printed")
     else:

@@ -1,9 +1,11 @@
-"""Residue measurement of the whole-stage decks"""
+"""Residue measurement of the stage and MDAC decks"""
 
 import os
 import sys
 
 import numpy as np
+
+from mbark import forced
 
 FULL_SCALE = 0.8
 GAIN = 8
@@ -96,6 +98,24 @@ def at(time, value, t):
 DC_INPUT_LEAD = 1e-9
 
 
+def conversion_edges(wave, vdd, start, period, index, phi1e, phi2):
+    """Sampling instant (phi1e starts to fall, 90 % of vdd), phi2's rise, residue instant (phi2e
+    starts to fall) and select margin of the conversion whose period begins at start."""
+    time = wave["time"]
+    sampling = falling_edges(time, signal(wave, phi1e), TAKEN_LEVEL * vdd, start, start + period)
+    if len(sampling) != 1:
+        raise MeasurementError(f"conversion {index + 1}: {len(sampling)} phi1e falls in its period")
+    t_sample = sampling[0]
+    taken = falling_edges(time, signal(wave, "phi2e"), TAKEN_LEVEL * vdd, t_sample, start + 1.5 * period)
+    if not taken:
+        raise MeasurementError(f"conversion {index + 1}: phi2e never falls after the sampling instant")
+    t_residue = taken[0]
+    rises = rising_edges(time, signal(wave, phi2), vdd / 2, t_sample, t_residue)
+    if len(rises) != 1:
+        raise MeasurementError(f"conversion {index + 1}: {len(rises)} phi2 rises before the residue is taken")
+    return t_sample, rises[0], t_residue, select_margin(wave, t_sample, rises[0])
+
+
 def conversions(wave, vdd, first_edge, period, count, input_lead=0.0):
     """One record a conversion: input and vref at the pins input_lead before phi1e starts to fall
     (90 % of vdd), residue where phi2e starts to fall, code register and thermometer. The residue
@@ -104,19 +124,8 @@ def conversions(wave, vdd, first_edge, period, count, input_lead=0.0):
     threshold = vdd / 2
     records = []
     for k in range(count):
-        start = first_edge + k * period
-        sampling = falling_edges(time, signal(wave, "xdut.phi1e"), TAKEN_LEVEL * vdd, start, start + period)
-        if len(sampling) != 1:
-            raise MeasurementError(f"conversion {k + 1}: {len(sampling)} phi1e falls in its period")
-        t_sample = sampling[0]
-        taken = falling_edges(time, signal(wave, "phi2e"), TAKEN_LEVEL * vdd, t_sample, start + 1.5 * period)
-        if not taken:
-            raise MeasurementError(f"conversion {k + 1}: phi2e never falls after the sampling instant")
-        t_residue = taken[0]
-        rises = rising_edges(time, signal(wave, "xdut.phi2"), threshold, t_sample, t_residue)
-        if len(rises) != 1:
-            raise MeasurementError(f"conversion {k + 1}: {len(rises)} phi2 rises before the residue is taken")
-        margin = select_margin(wave, t_sample, rises[0])
+        t_sample, _, t_residue, margin = conversion_edges(wave, vdd, first_edge + k * period, period, k,
+                                                          "xdut.phi1e", "xdut.phi2")
 
         t_input = t_sample - input_lead
         vin = at(time, signal(wave, "vinp"), t_input) - at(time, signal(wave, "vinn"), t_input)
@@ -214,44 +223,284 @@ def simulator_cost(log_path, simulated):
                 iterations_per_point=wanted["Transient iterations"] / wanted["Transient timepoints"])
 
 
-def write_table(path, judged):
+# ---- the MDAC alone, the flash's decision forced --------------------------------------
+
+# A threshold point's input lies within 2 mV of a nominal threshold (the pins hold the applied
+# value to tens of microvolts); an edge point's ideal residue is at least 0.9 vref and at most
+# 1.05 vref.
+ON_THRESHOLD = 2e-3
+EDGE_LOW = 0.9
+EDGE_HIGH = 1.05
+PHASES = {"phi1", "phi1b", "phi2", "phi2b"}
+MOS_MODELS = {"sg13_lv_nmos", "sg13_lv_pmos"}
+
+
+def word_at(wave, t):
+    """The select word at time t: its value at the last time point not after t."""
+    time = wave["time"]
+    index = int(np.searchsorted(time, t, side="right")) - 1
+    if index < 0:
+        raise MeasurementError(f"no select word before {t:.4g} s")
+    value = float(signal(wave, "selword")[index])
+    if value != round(value) or value < 0:
+        raise MeasurementError(f"select word {value} at {t:.4g} s is not a whole number")
+    return int(round(value))
+
+
+def forced_code(wave, t_from, t_to, index):
+    """The code whose selects the switches got: the word must hold one code from phi2's rise to
+    the residue instant."""
+    time = wave["time"]
+    word = word_at(wave, t_from)
+    inside = np.nonzero((time > t_from) & (time <= t_to))[0]
+    moved = [i for i in inside if signal(wave, "selword")[i] != word]
+    if moved:
+        raise MeasurementError(f"conversion {index + 1}: the selects moved during amplification, "
+                               f"at {time[moved[0]]:.4g} s")
+    level = forced.level_of_word(word)
+    if level is None:
+        raise MeasurementError(f"conversion {index + 1}: select word {word:#010x} is no code's")
+    return level
+
+
+def device_columns(name, model):
+    device = f"@n.xdut.xota.{name}.n{model}"
+    return f"{device}[vds]", f"{device}[vdss]"
+
+
+def output_devices(netlist_path):
+    """The OTA's output devices in the run's netlist: each MOS whose channel ends on outp or outn
+    and whose gate is no clock phase (the load and the cascode of each side; the reset and CMFB
+    switches are clocked). Two a side, one of each type."""
+    if not os.path.isfile(netlist_path):
+        raise MeasurementError(f"no netlist {netlist_path}")
+    lines, body = [], None
+    for line in open(netlist_path):
+        words = line.split()
+        if not words:
+            continue
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == "ota":
+            body = []
+        elif body is not None and words[0].lower().startswith(".ends"):
+            break
+        elif body is not None and words[0] == "+" and body:
+            body[-1] += words[1:]
+        elif body is not None:
+            body.append(words)
+    if body is None:
+        raise MeasurementError(f"{netlist_path}: no subcircuit ota")
+    found = []
+    for words in body:
+        if len(words) < 6 or not words[0].lower().startswith("x") or words[5].lower() not in MOS_MODELS:
+            continue
+        drain, gate, source = (word.lower() for word in words[1:4])
+        sides = {drain, source} & {"outp", "outn"}
+        if sides and gate not in PHASES:
+            found.append((words[0].lower(), words[5].lower(), sides.pop()))
+    kinds = sorted((side, model) for _, model, side in found)
+    wanted = sorted((side, model) for side in ("outp", "outn") for model in MOS_MODELS)
+    if kinds != wanted:
+        raise MeasurementError(f"{netlist_path}: output devices {found}, not one NMOS and one PMOS a side")
+    return [(name, model) for name, model, _ in found]
+
+
+def headroom(wave, devices, t):
+    """Smallest |vds| - |vdsat| of the devices at time t, volts."""
+    time = wave["time"]
+    margins = []
+    for name, model in devices:
+        vds, vdss = device_columns(name, model)
+        if vds not in wave or vdss not in wave:
+            raise MeasurementError(f"the waveform has no {vds} or {vdss}: the harness saves other "
+                                   "devices than the netlist's output devices")
+        margins.append(abs(at(time, wave[vds], t)) - abs(at(time, wave[vdss], t)))
+    return min(margins)
+
+
+def mdac_conversions(wave, vdd, first_edge, period, count, input_lead=DC_INPUT_LEAD, devices=None):
+    """One record a conversion of the MDAC deck: input and vref at the pins input_lead before the
+    sampling instant, residue and output common mode at the residue instant, the forced code from
+    the select lines, and the output devices' headroom when devices are given."""
+    time = wave["time"]
+    records = []
+    for k in range(count):
+        t_sample, t_phi2, t_residue, margin = conversion_edges(wave, vdd, first_edge + k * period, period, k,
+                                                               "phi1e", "phi2")
+        t_input = t_sample - input_lead
+        vin = at(time, signal(wave, "vinp"), t_input) - at(time, signal(wave, "vinn"), t_input)
+        vref = at(time, signal(wave, "vrefp"), t_input) - at(time, signal(wave, "vrefn"), t_input)
+        outp = at(time, signal(wave, "voutp"), t_residue)
+        outn = at(time, signal(wave, "voutn"), t_residue)
+        record = dict(index=k + 1, t_sample=t_sample, t_residue=t_residue, vin=vin, vref=vref, residue=outp - outn,
+                      output_cm=(outp + outn) / 2, select_margin=margin,
+                      code=forced_code(wave, t_phi2, t_residue, k))
+        if devices is not None:
+            record["headroom"] = headroom(wave, devices, t_residue)
+        records.append(record)
+    return records
+
+
+def point_kind(record, nominal_vref):
+    """'threshold' for vin on threshold k at code k or k - 1, 'edge' for an ideal residue at the
+    redundancy's edge; anything else is an error."""
+    level = record["code"] - 7
+    ideal = GAIN * record["vin"] - level * record["vref"]
+    k = int(np.clip(np.rint((16 * record["vin"] / nominal_vref + 15) / 2), 1, COMPARATORS))
+    if abs(record["vin"] - forced.threshold(k, nominal_vref)) <= ON_THRESHOLD:
+        if record["code"] not in (k - 1, k):
+            raise MeasurementError(f"conversion {record['index']}: vin {1e3 * record['vin']:+.2f} mV on threshold "
+                                   f"{k} at code {record['code']}, not {k - 1} or {k}")
+        return "threshold"
+    if EDGE_LOW * record["vref"] <= abs(ideal) <= EDGE_HIGH * record["vref"]:
+        return "edge"
+    raise MeasurementError(f"conversion {record['index']}: vin {1e3 * record['vin']:+.2f} mV at code "
+                           f"{record['code']} is neither on a threshold nor at the redundancy's edge")
+
+
+def mdac_summary(records, nominal_vref):
+    """Worst error of the threshold points and of the edge points in % of full scale, the offset
+    figures of the threshold points, and where the residue is largest, its common mode and the
+    output devices' headroom."""
+    if not records:
+        raise MeasurementError("no conversion to judge")
+    judged = []
+    for r in records:
+        level = r["code"] - 7
+        ideal = GAIN * r["vin"] - level * r["vref"]
+        judged.append(dict(r, level=level, ideal=ideal, error=r["residue"] - ideal, kind=point_kind(r, nominal_vref)))
+    on = [r for r in judged if r["kind"] == "threshold"]
+    edge = [r for r in judged if r["kind"] == "edge"]
+    if not on or not edge:
+        raise MeasurementError(f"{len(on)} threshold and {len(edge)} edge points: both kinds are needed")
+    worst = max(on, key=lambda r: abs(r["error"]))
+    worst_edge = max(edge, key=lambda r: abs(r["error"]))
+    margins = [r["select_margin"] for r in judged if r["select_margin"] is not None]
+    if not margins:
+        raise MeasurementError("no select moved in any conversion")
+    errors = np.array([r["error"] for r in on])
+    mean = float(errors.mean())
+    largest = max(judged, key=lambda r: abs(r["residue"]))
+    figures = dict(
+        error_pct_fs=100 * abs(worst["error"]) / FULL_SCALE,
+        worst_vin_mv=1000 * worst["vin"],
+        overrange_error_pct_fs=100 * abs(worst_edge["error"]) / FULL_SCALE,
+        overrange_worst_vin_mv=1000 * worst_edge["vin"],
+        conversions=len(judged),
+        threshold_points=len(on),
+        edge_points=len(edge),
+        vref_pins_v=float(np.mean([r["vref"] for r in judged])),
+        select_margin_ns=1e9 * min(margins),
+        offset_mean_mv=1000 * mean,
+        offset_input_mv=1000 * mean / GAIN,
+        error_offset_removed_pct_fs=100 * float(np.max(np.abs(errors - mean))) / FULL_SCALE,
+        largest_residue_mv=1000 * largest["residue"],
+        output_cm_v=largest["output_cm"],
+    )
+    if "headroom" in largest:
+        figures["headroom_mv"] = 1000 * largest["headroom"]
+    return figures, judged
+
+
+def read_mdac_layout(log_path, part):
+    """The harness's 'mdac_wave PART NWARM NCONV' line; its part must be the run's."""
+    if not os.path.isfile(log_path):
+        raise MeasurementError(f"no run log {log_path}")
+    for line in open(log_path):
+        fields = line.split()
+        if fields[:1] == ["mdac_wave"]:
+            try:
+                if len(fields) != 4:
+                    raise ValueError
+                logged, warm, count = (float(x) for x in fields[1:])
+            except ValueError:
+                raise MeasurementError(f"garbled line: {line.strip()}") from None
+            if logged != part:
+                raise MeasurementError(f"the deck ran part {logged:g}, the run is part {part:g}")
+            if warm < 0 or count <= warm or warm != int(warm) or count != int(count):
+                raise MeasurementError(f"garbled line: {line.strip()}")
+            return int(warm), int(count)
+    raise MeasurementError(f"{log_path}: no mdac_wave line")
+
+
+def write_mdac_table(path, judged):
     with open(path, "w") as handle:
-        handle.write("index,vin_v,vref_v,code,residue_v,ideal_v,error_mv,bad\n")
+        handle.write("index,kind,vin_v,vref_v,code,residue_v,ideal_v,error_mv,output_cm_v\n")
         for r in judged:
-            handle.write(f"{r['index']},{r['vin']:.6f},{r['vref']:.6f},{r['code']},{r['residue']:.6f},"
-                         f"{r['ideal']:.6f},{1000 * r['error']:.4f},{int(r['bad'])}\n")
+            handle.write(f"{r['index']},{r['kind']},{r['vin']:.6f},{r['vref']:.6f},{r['code']},{r['residue']:.6f},"
+                         f"{r['ideal']:.6f},{1000 * r['error']:.4f},{r['output_cm']:.6f}\n")
+
+
+MDAC_FIGURES = ["error_pct_fs", "worst_vin_mv", "overrange_error_pct_fs", "overrange_worst_vin_mv",
+                "offset_mean_mv", "offset_input_mv", "error_offset_removed_pct_fs", "output_cm_v", "headroom_mv",
+                "largest_residue_mv", "select_margin_ns", "vref_pins_v", "conversions", "threshold_points",
+                "edge_points", "cpu_s_per_conversion", "points_per_conversion", "rejected_per_conversion",
+                "iterations_per_point"]
+
+
+def mdac_main(run_dir):
+    """The MDAC deck's figures, from the run folder."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    period = 1 / float(os.environ["SIGNOFF_FCLK"])
+    nominal_vref = float(os.environ["SIGNOFF_VREF"])
+    part = float(os.environ["SIGNOFF_PART"])
+    log = os.path.join(run_dir, "run.log")
+    warm, count = read_mdac_layout(log, part)
+    wave = read_wave(os.path.join(run_dir, "mdac_wave.txt"))
+    # headroom read from the OTA's own devices, found by their connections in the run's netlist
+    devices = output_devices(os.path.join(run_dir, "cells.spice"))
+    records = mdac_conversions(wave, vdd, first_edge=10e-9, period=period, count=count, devices=devices)
+    figures, judged = mdac_summary(records[warm:], nominal_vref)
+    figures.update(simulator_cost(log, count))
+    write_mdac_table(os.path.join(run_dir, "residue_points.csv"), judged)
+    for r in judged:
+        print(f"conversion {r['index']}: {r['kind']:9s} vin {1000 * r['vin']:+8.2f} mV code {r['code']:2d} residue "
+              f"{1000 * r['residue']:+8.2f} mV error {1000 * r['error']:+.3f} mV cm {r['output_cm']:.4f} V"
+              + (f" headroom {1000 * r['headroom']:.1f} mV" if "headroom" in r else ""), file=sys.stderr)
+    return figures
+
+
+def mdac_offset_main(run_dir):
+    """The offset wind-up deck's figures: the error at each point's forced code, its mean and the
+    largest deviation from that mean."""
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    period = 1 / float(os.environ["SIGNOFF_FCLK"])
+    part = float(os.environ["SIGNOFF_PART"])
+    log = os.path.join(run_dir, "run.log")
+    warm, count = read_mdac_layout(log, part)
+    wave = read_wave(os.path.join(run_dir, "mdac_wave.txt"))
+    records = mdac_conversions(wave, vdd, first_edge=10e-9, period=period, count=count)[warm:]
+    judged = []
+    for r in records:
+        ideal = GAIN * r["vin"] - (r["code"] - 7) * r["vref"]
+        judged.append(dict(r, ideal=ideal, error=r["residue"] - ideal))
+        print(f"conversion {r['index']}: vin {1000 * r['vin']:+8.2f} mV code {r['code']:2d} residue "
+              f"{1000 * r['residue']:+8.2f} mV error {1000 * (r['residue'] - ideal):+.3f} mV", file=sys.stderr)
+    figures = offset_spread(judged)
+    margins = [r["select_margin"] for r in judged if r["select_margin"] is not None]
+    if not margins:
+        raise MeasurementError("no select moved in any conversion")
+    figures.update(error_pct_fs=100 * max(abs(r["error"]) for r in judged) / FULL_SCALE,
+                   conversions=len(judged), select_margin_ns=1e9 * min(margins),
+                   vref_pins_v=float(np.mean([r["vref"] for r in judged])))
+    figures.update(simulator_cost(log, count))
+    return figures
+
+
+OFFSET_FIGURES = ["offset_mean_mv", "offset_spread_pct_fs", "error_pct_fs", "conversions", "select_margin_ns",
+                  "vref_pins_v", "cpu_s_per_conversion"]
 
 
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("staircase", "sine", "offset"):
-        print("usage: python3 -m mbark.residue staircase|sine|offset", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in ("mdac", "offset"):
+        print("usage: python3 -m mbark.residue mdac|offset", file=sys.stderr)
         return 2
     run_dir = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        period = 1 / float(os.environ["SIGNOFF_FCLK"])
-        warm, count = read_layout(os.path.join(run_dir, "run.log"))
-        wave = read_wave(os.path.join(run_dir, "stage_wave.txt"))
-        lead = 0.0 if argv[1] == "sine" else DC_INPUT_LEAD
-        records = conversions(wave, vdd, first_edge=10e-9, period=period, count=count, input_lead=lead)
-        figures, judged = summary(records[warm:])
-        figures.update(offset_spread(judged))
-        figures.update(simulator_cost(os.path.join(run_dir, "run.log"), count))
+        figures = mdac_main(run_dir) if argv[1] == "mdac" else mdac_offset_main(run_dir)
     except (KeyError, ValueError, OSError, MeasurementError) as error:
         print(f"residue: {error}", file=sys.stderr)
         return 1
-    write_table(os.path.join(run_dir, "residue_points.csv"), judged)
-    for r in judged:
-        print(f"conversion {r['index']}: vin {1000 * r['vin']:+.2f} mV code {r['code']} residue "
-              f"{1000 * r['residue']:+.2f} mV error {1000 * r['error']:+.3f} mV{' BAD' if r['bad'] else ''}",
-              file=sys.stderr)
-    names = ["bad_conversions", "conversions", "bubbles", "vref_pins_v", "select_margin_ns",
-             "cpu_s_per_conversion", "points_per_conversion", "rejected_per_conversion", "iterations_per_point"]
-    if argv[1] == "staircase":
-        names = ["error_pct_fs", "worst_vin_mv"] + names
-    if argv[1] == "offset":
-        names = ["offset_mean_mv", "offset_spread_pct_fs"] + names
-    for name in names:
+    for name in MDAC_FIGURES if argv[1] == "mdac" else OFFSET_FIGURES:
         print(f"{name} = {figures[name]:.6g}")
     return 0
 

@@ -49,6 +49,14 @@ module mbark_stage_model #(
   real offset_negative     = 0.0;
   real gain_error_negative = 0.0;
 
+  // tracking of the sampling network, tau(v) = tau0 + tau1 v + tau2 v^2 (s, s/V, s/V^2)
+  real sampling_tau0 = 0.0;
+  real sampling_tau1 = 0.0;
+  real sampling_tau2 = 0.0;
+
+  // OTA input offset: its inp less inn where the outputs balance
+  real ota_offset = 0.0;
+
   // decoder
   logic        clk = 1'b0;
   logic        rst_n = 1'b1;
@@ -97,7 +105,8 @@ module mbark_stage_model #(
   endtask
 
   // Take the operating values given as plusargs. With required set, the circuit's values must all
-  // be given; the noise and the static terms keep their defaults when they are not.
+  // be given; the noise, the static terms, the tracking and the OTA's offset keep their defaults
+  // when they are not.
   task take_settings(input bit required);
     integer seed;
     take("vref", vref, required);
@@ -112,6 +121,10 @@ module mbark_stage_model #(
     take("offset_negative", offset_negative, 1'b0);
     take("gain_error_positive", gain_error_positive, 1'b0);
     take("gain_error_negative", gain_error_negative, 1'b0);
+    take("sampling_tau0", sampling_tau0, 1'b0);
+    take("sampling_tau1", sampling_tau1, 1'b0);
+    take("sampling_tau2", sampling_tau2, 1'b0);
+    take("ota_offset", ota_offset, 1'b0);
     if ($value$plusargs("noise_seed=%d", seed))
       noise_seed = seed;
   endtask
@@ -174,6 +187,12 @@ module mbark_stage_model #(
     end
   endtask
 
+  // The sampled charge lags the input by the network's tracking time constant, which moves with
+  // the input as the switches' resistance does: sample = v - tau(v) dv/dt.
+  function real tracked(input real vin, input real slope);
+    tracked = vin - (sampling_tau0 + sampling_tau1 * vin + sampling_tau2 * vin * vin) * slope;
+  endfunction
+
   // flash decision
   task decide(input real vin);
     integer k;
@@ -183,9 +202,10 @@ module mbark_stage_model #(
     q = decision;
   endtask
 
-  // Amplify with the selects of q. Side p's summing node drives the OTA's negative input:
-  //   x_p K_p = A_p + Cf_p vod / 2,  x_n K_n = A_n - Cf_n vod / 2,  vod = -A0 (x_p - x_n)
-  //   vod = -(A_p / K_p - A_n / K_n) / (1 / A0 + (beta_p + beta_n) / 2)
+  // Amplify with the selects of q. Side p's summing node drives the OTA's negative input, so with
+  // the OTA's offset Vos (its inp less inn at balance):
+  //   x_p K_p = A_p + Cf_p vod / 2,  x_n K_n = A_n - Cf_n vod / 2,  vod = -A0 (x_p - x_n + Vos)
+  //   vod = -(A_p / K_p - A_n / K_n + Vos) / (1 / A0 + (beta_p + beta_n) / 2)
   task amplify(input real vin, input integer d, output real residue);
     real charge_p, feedback_p, total_p, charge_n, feedback_n, total_n;
     real beta_p, beta_n, settled, settling_error;
@@ -193,7 +213,7 @@ module mbark_stage_model #(
     side_charge(0, vcm - vin / 2.0, charge_n, feedback_n, total_n);
     beta_p = feedback_p / total_p;
     beta_n = feedback_n / total_n;
-    settled = -(charge_p / total_p - charge_n / total_n)
+    settled = -(charge_p / total_p - charge_n / total_n + ota_offset)
               / (1.0 / open_loop_gain + (beta_p + beta_n) / 2.0);
 
     // settle from the reset output over the window
@@ -216,15 +236,23 @@ module mbark_stage_model #(
     d = code - 7;
   endtask
 
-  // One conversion: sample, decide, amplify. The noise draw stands for kT/C and the OTA's noise
-  // referred to the input; its rms comes from .noise in the model bench. It enters the MDAC's
-  // sample only, because the flash's own error is inside the redundancy.
-  task convert(input real vin, output integer d, output real residue);
+  // One conversion of an input moving at slope (V/s): sample, decide, amplify. The noise draw
+  // stands for kT/C and the OTA's noise referred to the input; its rms comes from .noise in the
+  // model bench. Noise and tracking enter the MDAC's sample only, because the flash's own error is
+  // inside the redundancy.
+  task convert_moving(input real vin, input real slope, output integer d, output real residue);
     real sample;
-    sample = noise_rms > 0.0 ? vin + noise_rms * gaussian() : vin;
+    sample = tracked(vin, slope);
+    if (noise_rms > 0.0)
+      sample = sample + noise_rms * gaussian();
     decide(vin);
     register_level(d);
     amplify(sample, d, residue);
+  endtask
+
+  // convert a held input
+  task convert(input real vin, output integer d, output real residue);
+    convert_moving(vin, 0.0, d, residue);
   endtask
 
   // Amplify a given level, as the agreement bench does with the transistors' decided code.

@@ -10,7 +10,7 @@ module model_tb;
   string  codes_path, stage_path, name;
   integer codes_file, stage_file;
   integer points, cycles, level, index, i, d, code, found;
-  real    start, stop, amplitude, vin, residue, value;
+  real    start, stop, amplitude, rate, phase, vin, slope, residue, value;
 
   initial begin
     // let the model's variables take their defaults first
@@ -63,6 +63,10 @@ module model_tb;
     stage.take("stop", stop, 1'b0);
     stage.take("amplitude", amplitude, 1'b0);
     found = $value$plusargs("cycles=%d", cycles);
+
+    // a sine moves at its own slope when the sample rate is given; a ramp is held
+    rate = 0.0;
+    stage.take("sample_rate", rate, 1'b0);
     if (amplitude > 0.0 && cycles > 0)
       $display("model_tb: sine of %g V, %0d cycles in %0d points", amplitude, cycles, points);
     else
@@ -70,14 +74,17 @@ module model_tb;
 
     // convert
     for (index = 0; index < points; index = index + 1) begin
-      if (amplitude > 0.0 && cycles > 0)
-        vin = amplitude * $sin(2.0 * 3.14159265358979 * cycles * index / points);
-      else
+      slope = 0.0;
+      if (amplitude > 0.0 && cycles > 0) begin
+        phase = 2.0 * 3.14159265358979 * cycles * index / points;
+        vin = amplitude * $sin(phase);
+        slope = amplitude * 2.0 * 3.14159265358979 * cycles * rate / points * $cos(phase);
+      end else
         vin = start + (stop - start) * index / (points - 1);
       if (level >= 0)
         stage.convert_at(vin, level, d, residue);
       else
-        stage.convert(vin, d, residue);
+        stage.convert_moving(vin, slope, d, residue);
       code = backend.correct(d, backend.quantise(residue, stage.vref));
       $fdisplay(codes_file, "%0d", code);
       if (stage_file != 0)

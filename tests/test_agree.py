@@ -5,7 +5,7 @@ import shutil
 import numpy as np
 import pytest
 
-from mbark import agree
+from mbark import agree, forced
 from mbark.residue import FULL_SCALE
 
 # vref at the pins, below the nominal 0.4 V by the ladder's drop; the decks place points at the nominal
@@ -18,21 +18,19 @@ def say(*words):
 
 
 def point(index, vin, code, error=0.0, vref=VREF):
-    """A transistor conversion at vin decided as code, its residue off the ideal by error."""
-    return dict(index=index + 1, vin=vin, vref=vref, code=code, code_valid=True, high=code, bubble=False,
-                residue=8 * vin - (code - 7) * vref + error)
+    """A transistor conversion at vin with code forced, its residue off the ideal by error."""
+    return dict(index=index + 1, vin=vin, vref=vref, code=code, residue=8 * vin - (code - 7) * vref + error)
 
 
-def model_row(record, offset=0.0, flash=None, d=None):
-    """The model's result for a record: the ideal residue plus offset, its own flash code."""
+def model_row(record, offset=0.0, d=None):
+    """The model's result for a record: the ideal residue plus offset."""
     return dict(index=record["index"] - 1, level=record["code"], d=record["code"] - 7 if d is None else d,
-                residue=8 * record["vin"] - (record["code"] - 7) * record["vref"] + offset,
-                flash=record["code"] if flash is None else flash)
+                residue=8 * record["vin"] - (record["code"] - 7) * record["vref"] + offset, flash=record["code"])
 
 
 def beside(k, side):
-    """The input 10 mV above (side +1) or below (side -1) transition k, and the code decided there."""
-    return (2 * k - 15) * NOMINAL / 16 + side * 0.010, k if side > 0 else k - 1
+    """The input on threshold k, and its upper (side +1) or lower (side -1) code."""
+    return (2 * k - 15) * NOMINAL / 16, k if side > 0 else k - 1
 
 
 # ---- compare ----------------------------------------------------------------------
@@ -45,7 +43,6 @@ def test_known_difference():
     say(f"known 0.4 mV difference reads {figures['diff_pct_fs']:.4f} %FS")
     assert figures["diff_pct_fs"] == pytest.approx(100 * 0.4e-3 / FULL_SCALE, rel=1e-9)
     assert figures["worst"]["vin"] == pytest.approx(vins[1][0])
-    assert figures["mismatches"] == 0
     assert [row["diff"] for row in rows] == pytest.approx([0.0, 0.4e-3, 0.1e-3], abs=1e-12)
 
 
@@ -66,18 +63,6 @@ def test_model_error_counts_as_difference():
     figures, _ = agree.compare(records, model)
     assert figures["diff_pct_fs"] == pytest.approx(100 * 0.9e-3 / FULL_SCALE, rel=1e-9)
     assert figures["diff_pct_fs"] > 0.1
-
-
-def test_code_mismatch_kept_apart():
-    # the transistors decide code 13 at 10 mV above transition 14 (a -12 mV offset); the model's
-    # flash would say 14, so residues 0.4 V apart would be compared at different codes
-    vin, _ = beside(14, 1)
-    records = [point(0, vin, 13, error=0.2e-3), point(1, *beside(4, -1))]
-    model = [model_row(records[0], flash=14), model_row(records[1])]
-    figures, rows = agree.compare(records, model)
-    assert figures["mismatches"] == 1
-    assert rows[0]["mismatch"] and not rows[1]["mismatch"]
-    assert figures["diff_pct_fs"] == pytest.approx(100 * 0.2e-3 / FULL_SCALE, rel=1e-9)
 
 
 def test_sign_slip_caught():
@@ -150,19 +135,35 @@ def test_static_terms_need_both_signs_and_spread():
 # ---- inputs -----------------------------------------------------------------------
 
 
-def test_points_beside_and_away():
-    agree.check_points([point(0, *beside(14, 1)), point(1, *beside(1, -1))], beside=True, vref=NOMINAL)
-    with pytest.raises(agree.AgreeError, match="not beside"):
-        agree.check_points([point(0, 0.2, 11)], beside=True, vref=NOMINAL)
-    agree.check_points([point(0, 0.2, 11)], beside=False, vref=NOMINAL)
-    with pytest.raises(agree.AgreeError, match="from a nominal transition"):
-        agree.check_points([point(0, *beside(11, 1))], beside=False, vref=NOMINAL)
-    with pytest.raises(agree.AgreeError, match="no clean decided code"):
-        agree.check_points([dict(point(0, *beside(11, 1)), high=10)], beside=True, vref=NOMINAL)
-    with pytest.raises(agree.AgreeError, match="no clean decided code"):
-        agree.check_points([dict(point(0, *beside(11, 1)), code_valid=False)], beside=True, vref=NOMINAL)
+def test_points_on_thresholds_and_away():
+    agree.check_points([point(0, *beside(14, 1)), point(1, *beside(1, -1))], on_threshold=True, vref=NOMINAL)
+    with pytest.raises(agree.AgreeError, match="not on it"):
+        agree.check_points([point(0, 0.2, 11)], on_threshold=True, vref=NOMINAL)
+    with pytest.raises(agree.AgreeError, match="not on it"):
+        agree.check_points([point(0, beside(11, 1)[0] + 0.01, 11)], on_threshold=True, vref=NOMINAL)
+    with pytest.raises(agree.AgreeError, match="threshold 11 at code 9"):
+        agree.check_points([point(0, beside(11, 1)[0], 9)], on_threshold=True, vref=NOMINAL)
+    agree.check_points([point(0, 0.2, 11)], on_threshold=False, vref=NOMINAL)
+    with pytest.raises(agree.AgreeError, match="from a nominal threshold"):
+        agree.check_points([point(0, *beside(11, 1))], on_threshold=False, vref=NOMINAL)
     with pytest.raises(agree.AgreeError):
-        agree.check_points([], beside=True, vref=NOMINAL)
+        agree.check_points([], on_threshold=True, vref=NOMINAL)
+
+
+@pytest.mark.parametrize("part", [1, 2, 3, 4])
+def test_record_splits_into_static_and_compared(part):
+    schedule, static = forced.agree_schedule(part)
+    records = [point(i + 1, vin, level) for i, (vin, level) in enumerate(schedule[1:])]
+    head, points = agree.split_record(records, part)
+    say(f"part {part}: static {[r['code'] for r in head]}, compared {[r['code'] for r in points]}")
+    assert len(head) == static == 4 and len(points) == 7
+    agree.check_points(head, on_threshold=False, vref=NOMINAL)
+    agree.check_points(points, on_threshold=True, vref=NOMINAL)
+    with pytest.raises(agree.AgreeError, match="conversions after the warm-up"):
+        agree.split_record(records[:-1], part)
+    wrong = records[:5] + [dict(records[5], code=records[5]["code"] + 1)] + records[6:]
+    with pytest.raises(agree.AgreeError, match="carried code"):
+        agree.split_record(wrong, part)
 
 
 def write(path, text):
@@ -233,14 +234,13 @@ def program(tmp_path_factory):
 
 def test_model_amplifies_given_code(program):
     binary, folder = program
-    # transition 14 +10 mV decided as 13 by the transistors: the model must amplify at code 13
-    records = [point(0, *beside(14, 1)), point(1, *beside(1, -1)), point(2, beside(14, 1)[0], 13)]
+    # threshold 14 at both of its codes, and threshold 1 at its upper code
+    records = [point(0, *beside(14, 1)), point(1, *beside(1, 1)), point(2, *beside(14, -1))]
     rows = agree.run_model(binary, folder, "given", records)
     for record, row in zip(records, rows):
         assert row["residue"] == pytest.approx(8 * record["vin"] - (record["code"] - 7) * VREF, abs=2e-6)
-    assert [row["flash"] for row in rows] == [14, 0, 14]
+    assert [np.sign(row["residue"]) for row in rows] == [-1, -1, 1]
     figures, _ = agree.compare(records, rows)
-    assert figures["mismatches"] == 1
     assert figures["diff_pct_fs"] < 1e-3
 
 

@@ -306,6 +306,64 @@ def test_noise_is_seeded_and_of_its_rms(binary, tmp_path):
     assert abs(np.mean(drawn)) < 0.1 * rms
 
 
+# sampling network's tracking
+
+def sine_slopes(rows, amplitude, cycles, points):
+    """The input's slope at each row of a coherent sine, V/s."""
+    phase = 2 * np.pi * cycles * np.arange(points) / points
+    assert np.max(np.abs(rows[:, 0] - amplitude * np.sin(phase))) < 1e-9
+    return amplitude * 2 * np.pi * cycles * RATE / points * np.cos(phase)
+
+
+def test_tracking_with_zero_tau_changes_nothing(binary, tmp_path):
+    amplitude, cycles, points = 0.35, 1003, 2048
+    say("tracking: a sine with its slope and tau = 0, and a held ramp with tau set, against the plain model")
+    plain = run(binary, tmp_path, "sine_plain", points, stage=True, amplitude=amplitude, cycles=cycles)
+    moving = run(binary, tmp_path, "sine_moving", points, stage=True, amplitude=amplitude, cycles=cycles,
+                 sample_rate=RATE, sampling_tau0=0, sampling_tau1=0, sampling_tau2=0)
+    assert np.array_equal(plain[0], moving[0])
+    assert np.array_equal(plain[1], moving[1])
+    ramp = run(binary, tmp_path, "ramp_plain", 2048, stage=True)
+    held = run(binary, tmp_path, "ramp_tau", 2048, stage=True, sampling_tau0=1e-9, sampling_tau2=-2e-9)
+    assert np.array_equal(ramp[1], held[1])
+
+
+@pytest.mark.parametrize("tau0, tau1, tau2", [(1e-9, 0.0, 0.0), (0.5e-9, 2e-9, -3e-9)])
+def test_tracking_lags_by_tau_times_slope(binary, tmp_path, tau0, tau1, tau2):
+    amplitude, cycles, points = 0.35, 1003, 2048
+    say(f"tracking: tau0 {tau0 * 1e9:g} ns, tau1 {tau1 * 1e9:g} ns/V, tau2 {tau2 * 1e9:g} ns/V2 on a sine at "
+        f"{cycles / points * RATE / 1e6:.3f} MHz")
+    _, rows = run(binary, tmp_path, "tracking", points, stage=True, amplitude=amplitude, cycles=cycles,
+                  sample_rate=RATE, sampling_tau0=tau0, sampling_tau1=tau1, sampling_tau2=tau2)
+    vin, d, residue = rows.T
+    slope = sine_slopes(rows, amplitude, cycles, points)
+    sampled = residue + d * VREF
+    expected = 8 * (vin - (tau0 + tau1 * vin + tau2 * vin ** 2) * slope)
+    say(f"largest lag {np.max(np.abs(sampled - 8 * vin)) / 8 * 1e3:.2f} mV at the input, "
+        f"worst mismatch {np.max(np.abs(sampled - expected)) * 1e9:.3f} nV")
+    assert np.max(np.abs(sampled - expected)) < 1e-9
+
+    # where tau is positive the sample lags: it reads low on a rising input and high on a falling one
+    lagging = tau0 + tau1 * vin + tau2 * vin ** 2 > 0.1e-9
+    rising, falling = lagging & (slope > 1e6), lagging & (slope < -1e6)
+    lag = sampled - 8 * vin
+    assert rising.sum() > points / 8 and falling.sum() > points / 8
+    assert np.all(lag[rising] < 0) and np.all(lag[falling] > 0)
+
+
+# amplifier offset
+
+@pytest.mark.parametrize("offset", [2e-3, -2e-3])
+def test_ota_offset_reaches_the_residue_over_beta(binary, tmp_path, offset):
+    expected = -offset / BETA
+    say(f"OTA offset {offset * 1e3:+.1f} mV (inp less inn): residue moves {expected * 1e3:+.2f} mV at beta {BETA:.4f}")
+    _, rows = run(binary, tmp_path, "ota_offset", 2048, stage=True, ota_offset=offset)
+    vin, d, residue = rows.T
+    shift = residue - (8 * vin - d * VREF)
+    say(f"measured {shift.min() * 1e3:+.4f} to {shift.max() * 1e3:+.4f} mV")
+    assert np.max(np.abs(shift - expected)) < 1e-6
+
+
 # bench
 
 def test_given_level_sets_d(binary, tmp_path):

@@ -101,6 +101,89 @@ def test_draws_seeded():
     assert len({row[1] for row in first}) == 20
 
 
+def test_draws_of_the_ota_offset():
+    say("draws: the OTA's offset from its own stream, about its nominal value; the other draws unchanged")
+    systematic = np.zeros(16)
+    plain = bench.draws(systematic, 0.001, count=400)
+    rows = bench.draws(systematic, 0.001, count=400, ota_nominal=0.2e-3, ota_sigma=1e-3)
+    ota = np.array([row[4] for row in rows])
+    assert all(row[4] == 0.0 for row in plain)
+    assert np.array_equal(np.array([row[2] for row in plain]), np.array([row[2] for row in rows]))
+    assert np.array_equal(np.array([row[3] for row in plain]), np.array([row[3] for row in rows]))
+    assert [row[1] for row in plain] == [row[1] for row in rows]
+    assert ota.mean() == pytest.approx(0.2e-3, abs=0.15e-3)
+    assert ota.std() == pytest.approx(1e-3, rel=0.15)
+    assert np.array_equal(ota, np.array([row[4] for row in bench.draws(systematic, 0.001, count=400,
+                                                                          ota_nominal=0.2e-3, ota_sigma=1e-3)]))
+
+
+def test_write_draws_ends_with_the_ota_offset(tmp_path):
+    say("draws file: 33 fields a line, the OTA's offset last")
+    path = tmp_path / "draws.txt"
+    bench.write_draws(path, [(1, 7, np.zeros(16), np.full(14, 0.01), -1.5e-3)])
+    fields = path.read_text().split()
+    assert len(fields) == 2 + 16 + 14 + 1
+    assert float(fields[-1]) == pytest.approx(-1.5e-3)
+
+
+def test_offset_sigma_known_and_refused():
+    say("offset sigma: known values in both orders, too few, a NaN")
+    values = [1e-3, -1e-3, 2e-3, -2e-3]
+    expected = math.sqrt((1 + 1 + 4 + 4) / 3) * 1e-3
+    assert bench.offset_sigma(values) == pytest.approx(expected)
+    assert bench.offset_sigma(values[::-1]) == pytest.approx(expected)
+    with pytest.raises(MeasurementError):
+        bench.offset_sigma([1e-3])
+    with pytest.raises(MeasurementError):
+        bench.offset_sigma([1e-3, float("nan")])
+
+
+def kit_folder(tmp_path, sections):
+    """A made-up kit with one corner library a file, each holding the given sections."""
+    folder = tmp_path / "pdk" / "ihp-sg13g2/libs.tech/ngspice/models"
+    folder.mkdir(parents=True)
+    for name in bench.MISMATCH_FILES + ("DIO",):
+        (folder / f"corner{name}.lib").write_text("".join(f".LIB {section}\n.ENDL {section}\n" for section in sections[name]))
+    return tmp_path / "pdk", folder
+
+
+def test_mismatch_header(tmp_path):
+    say("mismatch header: the five libraries' mismatch sections and the seed; a missing section, no seed")
+    sections = {"MOSlv": ["mos_ss", "mos_ss_mismatch"], "MOShv": ["mos_ss", "mos_ss_mismatch"],
+                "RES": ["res_wcs", "res_wcs_mismatch"], "CAP": ["cap_wcs", "cap_wcs_mismatch"],
+                "HBT": ["hbt_wcs", "hbt_wcs_mismatch"], "DIO": ["dio_ss"]}
+    root, folder = kit_folder(tmp_path, sections)
+    header = "\n".join([f".lib {folder}/cornerMOSlv.lib mos_ss", f".lib {folder}/cornerMOShv.lib mos_ss",
+                        f".lib {folder}/cornerRES.lib res_wcs", f".lib {folder}/cornerCAP.lib cap_wcs",
+                        f".lib {folder}/cornerHBT.lib hbt_wcs", f".lib {folder}/cornerDIO.lib dio_ss",
+                        ".option seed=1 method=gear reltol=1e-4", ".temp -40", ".param vdd=1.08"])
+    text = bench.mismatch_header(header, 5, str(root))
+    assert f".lib {folder}/cornerMOSlv.lib mos_ss_mismatch" in text
+    assert f".lib {folder}/cornerCAP.lib cap_wcs_mismatch" in text
+    assert f".lib {folder}/cornerDIO.lib dio_ss\n" in text
+    assert ".option seed=5 method=gear reltol=1e-4" in text
+    assert ".temp -40" in text
+    with pytest.raises(MeasurementError, match="no seed"):
+        bench.mismatch_header(header.replace(".option seed=1 ", ".option "), 5, str(root))
+    with pytest.raises(MeasurementError, match="cornerHBT"):
+        bench.mismatch_header(header.replace(f".lib {folder}/cornerHBT.lib hbt_wcs\n", ""), 5, str(root))
+    (folder / "cornerRES.lib").write_text(".LIB res_wcs\n.ENDL res_wcs\n")
+    with pytest.raises(MeasurementError, match="res_wcs_mismatch"):
+        bench.mismatch_header(header, 5, str(root))
+
+
+def test_block_body_leaves_out_defined_includes(tmp_path):
+    say("block body: $ROOT read as the project, an include of cells the netlist holds left out")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("* title\n.include $ROOT/circuit/switches.sp\n.include $ROOT/circuit/ladder.sp\nr1 a 0 1\n"
+                    ".control\nop\n.endc\n.end\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(open(ROOT / "circuit/switches.sp").read())
+    body = bench.block_body(str(deck), str(netlist))
+    assert body == [f".include {ROOT}/circuit/ladder.sp", "r1 a 0 1"]
+    assert bench.deck_control(str(deck)) == ["", "op"]
+
+
 def test_read_rows(tmp_path):
     say("model output rows: good, garbled, short, out of order, too few")
     path = tmp_path / "rows.txt"
@@ -167,11 +250,12 @@ def calibrate(binary, work, offset, step):
     """Trim codes of one draw whose comparators all have the same offset."""
     work.mkdir(parents=True, exist_ok=True)
     draws = work / "draws.txt"
-    bench.write_draws(draws, [(1, 7, np.zeros(16), np.full(14, offset))])
+    bench.write_draws(draws, [(1, 7, np.zeros(16), np.full(14, offset), 0.0)])
     command = ["vvp", "-n", str(binary), f"+draws={draws}", f"+ramp={work / 'ramp.txt'}",
                f"+sine={work / 'sine.txt'}", "+ramp_points=1100", "+sine_points=16", "+sine_cycles=7",
                "+vref=0.4", "+unit_cap=123e-15", "+top_parasitic=188e-15", "+open_loop_gain=1e12",
-               "+loop_tau=0", "+settling_window=40e-9", f"+trim_step={step}", "+noise_rms=0", "+amplitude=0.3"]
+               "+loop_tau=0", "+settling_window=40e-9", f"+trim_step={step}", "+noise_rms=0", "+amplitude=0.3",
+               "+sample_rate=10e6"]
     result = subprocess.run(command, capture_output=True, text=True, timeout=120)
     if result.returncode != 0:
         pytest.fail(f"vvp failed:\n{result.stdout}{result.stderr}")
@@ -186,6 +270,34 @@ def test_calibration_sign(model_binary, tmp_path):
     assert set(calibrate(model_binary, tmp_path / "wrong", 0.0204, -1e-3)) == {127}
 
 
+def ramp_hits(binary, work, ota_offset, overdrive):
+    """Histogram of one noise-free draw's ramp, 16 hits a code, with the OTA's offset."""
+    work.mkdir(parents=True, exist_ok=True)
+    draws = work / "draws.txt"
+    bench.write_draws(draws, [(1, 7, np.zeros(16), np.zeros(14), ota_offset)])
+    command = ["vvp", "-n", str(binary), f"+draws={draws}", f"+ramp={work / 'ramp.txt'}",
+               f"+sine={work / 'sine.txt'}", f"+ramp_points={16 * (1024 + 2 * overdrive)}",
+               f"+ramp_overdrive={overdrive}", "+sine_points=16", "+sine_cycles=7",
+               "+vref=0.4", "+unit_cap=123e-15", "+top_parasitic=188e-15", "+open_loop_gain=1e12",
+               "+loop_tau=0", "+settling_window=40e-9", "+trim_step=1e-3", "+noise_rms=0", "+amplitude=0.3",
+               "+sample_rate=10e6"]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=300)
+    if result.returncode != 0:
+        pytest.fail(f"vvp failed:\n{result.stdout}{result.stderr}")
+    return bench.read_rows(str(work / "ramp.txt"), 1, 14 + 1024)[0, 14:]
+
+
+def test_ramp_overdrive_reaches_the_end_codes_past_the_offset(model_binary, tmp_path):
+    say("ramp: a 3 mV OTA offset moves the transfer 4.6 LSB; 2 LSB of overdrive misses the top codes, 16 reaches them")
+    short = ramp_hits(model_binary, tmp_path / "short", 3e-3, 2)
+    wide = ramp_hits(model_binary, tmp_path / "wide", 3e-3, 16)
+    say(f"end codes without a hit: {int(np.sum(short == 0))} with 2 LSB, {int(np.sum(wide == 0))} with 16 LSB")
+    assert short[-1] == 0 and short[0] > 0
+    assert np.all(wide > 0)
+    negative = ramp_hits(model_binary, tmp_path / "negative", -3e-3, 2)
+    assert negative[0] == 0 and negative[-1] > 0
+
+
 def test_missing_draws_file_fails(model_binary, tmp_path):
     say("a garbled draws file fails the model bench")
     draws = tmp_path / "draws.txt"
@@ -193,7 +305,8 @@ def test_missing_draws_file_fails(model_binary, tmp_path):
     command = ["vvp", "-n", str(model_binary), f"+draws={draws}", f"+ramp={tmp_path / 'ramp.txt'}",
                f"+sine={tmp_path / 'sine.txt'}", "+ramp_points=1100", "+sine_points=16", "+sine_cycles=7",
                "+vref=0.4", "+unit_cap=123e-15", "+top_parasitic=188e-15", "+open_loop_gain=1e12",
-               "+loop_tau=0", "+settling_window=40e-9", "+trim_step=1e-3", "+noise_rms=0", "+amplitude=0.3"]
+               "+loop_tau=0", "+settling_window=40e-9", "+trim_step=1e-3", "+noise_rms=0", "+amplitude=0.3",
+               "+sample_rate=10e6"]
     result = subprocess.run(command, capture_output=True, text=True, timeout=120)
     assert result.returncode != 0, result.stdout + result.stderr
     assert "garbled" in result.stdout + result.stderr

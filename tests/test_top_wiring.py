@@ -7,6 +7,7 @@ import pytest
 from mbark.netlist import NetlistError, subcircuit, tap_index
 
 TOP = Path(__file__).resolve().parents[1] / "circuit" / "mbark_stage.sp"
+MDAC = TOP.with_name("mdac.sp")
 SEGMENTS = 32
 VREF = 0.4
 BITS = 7
@@ -49,6 +50,24 @@ def wiring_faults(text):
             faults.append(f"xcmp{k} trim on {trims}")
         if q_inputs[k - 1] != q:
             faults.append(f"decoder input {k} is {q_inputs[k - 1]}, comparator {k} drives {q}")
+    return faults + mdac_faults(instances, decoder[0])
+
+
+def mdac_faults(instances, decoder_nodes):
+    """The MDAC takes the decoder's 32 selects in order, the stage's inputs and the flash's clock"""
+    mdac = [nodes for nodes, model in instances.values() if model == "mdac"]
+    if len(mdac) != 1:
+        return [f"{len(mdac)} MDACs"]
+    ports, _ = subcircuit(MDAC.read_text(), "mdac")
+    wiring = dict(zip(ports, mdac[0]))
+    faults = []
+    selects = [f"{group}{i}" for group in ("fb", "selp", "seln", "selcm") for i in range(1, 9)]
+    for position, name in enumerate(selects):
+        if wiring.get(name) != decoder_nodes[16 + position]:
+            faults.append(f"MDAC select {name} on {wiring.get(name)}, decoder drives {decoder_nodes[16 + position]}")
+    for name in ("vinp", "vinn", "cclk"):
+        if wiring.get(name) != name:
+            faults.append(f"MDAC {name} on {wiring.get(name)}")
     return faults
 
 
@@ -103,3 +122,15 @@ def test_garbled_top_fails():
         wiring_faults("* no subcircuit here\n")
     with pytest.raises(NetlistError):
         wiring_faults(TOP.read_text().replace("xcmp4 vinp vinn t9", "xcmp4 vinp vinn tap9"))
+
+
+def test_crossed_selects_are_caught():
+    text = TOP.read_text().replace("xmdac vinp vinn vrefp vrefn vcm clk voutp voutn phi1e phi2 phi2e phi2eb cclk\n+ fb1 fb2",
+                                   "xmdac vinp vinn vrefp vrefn vcm clk voutp voutn phi1e phi2 phi2e phi2eb cclk\n+ fb2 fb1")
+    faults = wiring_faults(text)
+    assert any("MDAC select fb1" in f for f in faults) and any("MDAC select fb2" in f for f in faults)
+
+
+def test_mdac_on_another_clock_is_caught():
+    text = TOP.read_text().replace("phi2e phi2eb cclk\n+ fb1", "phi2e phi2eb cclk2\n+ fb1")
+    assert any("MDAC cclk" in f for f in wiring_faults(text))
