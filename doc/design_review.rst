@@ -3,7 +3,8 @@ Design review
 
 The table below holds every finding of the reviews of mbark-stage: the plan's review before
 any circuit existed (DR1 to DR11), its second reading (R2-1, R2-2), the review of the first
-cut (C1 to C5) and the review of the steps after it (N1 to N5). Each line gives the failing
+cut (C1 to C5), the review of the steps after it (N1 to N5), the review of the built stage
+(R3-1 to R3-6) and the review of the plan change that followed (P1 to P5). Each line gives the failing
 case, its severity, the fix or the reason for none, and the test or run that covers it with
 what that run gave. A finding whose part is not built yet says so and stands in
 ``signoff/pending``.
@@ -26,7 +27,9 @@ Severity is *blocking* where a binding row or the stage's function fails without
      - blocking
      - The residue bench takes vin and vref at the stage's pins.
      - ``mbark/residue.py`` with ``tests/test_residue.py``; the residue bench prints
-       ``vref_pins_v`` beside ``error_pct_fs``: vref at the pins reads 0.3975 V at tt; the residue rows hold (README, results).
+       ``vref_pins_v`` beside ``error_pct_fs``. On the MDAC deck, which has no ladder, it reads
+       0.4000 V; on the whole stage's sine, 0.3975 V at tt, and the sine's residue is judged with
+       it. The residue rows hold (README, results).
    * - DR2
      - A 5-bit trim cannot hold range and step at every corner; the SAR leaves up to one step.
      - blocking
@@ -50,8 +53,10 @@ Severity is *blocking* where a binding row or the stage's function fails without
      - blocking
      - phi2 rises 1 ns or more after phi1 falls and 0.3 ns or more after the selects; the
        staircase alternates ends.
-     - Rows ``select_margin`` (``residue.select_margin_ns`` >= 0.3 ns, every corner and part)
-       and ``phi2_after_phi1``: README, results.
+     - Rows ``select_margin`` (``sine.select_margin_ns`` >= 0.3 ns, every corner, on the whole
+       stage converting a sine whose samples nearly alternate in sign) and ``phi2_after_phi1``;
+       the MDAC residue deck converts its forced points with the input's sign alternating:
+       README, results.
    * - DR5
      - a0_db read from the loop gain is about 20 dB low.
      - major
@@ -122,7 +127,8 @@ Severity is *blocking* where a binding row or the stage's function fails without
      - major
      - The OTA shorts its first-stage outputs in phi1.
      - ``make offset-windup`` (ss_hot, with ``tests/cases/ota_offset_4mv.patch`` on a copy):
-       a constant -38.4 mV with 0.113 %FS about it and no bad conversion (first cut).
+       a constant -38.4 mV with 0.113 %FS about it and no bad conversion (first cut, whole stage);
+       on the MDAC deck, -40.1 mV with 0.062 %FS about it.
    * - R2-2
      - The next stage may sample after phi2 has opened the feedback.
      - major
@@ -139,8 +145,8 @@ Severity is *blocking* where a binding row or the stage's function fails without
        their levels (``.nodeset``); with these the transient's operating point converged in every
        part at every corner. Which sets converged changed with small changes at ss_cold, so the
        CI's runs are the check. The eleven attempts are in ``doc/failures.md``.
-     - Rows ``residue_error``, ``function`` and ``select_margin`` at ss_cold, every part:
-       README, results.
+     - Rows ``residue_error`` (MDAC deck, every part), ``function`` and ``select_margin`` (the
+       whole stage's sine, part 1) at ss_cold: README, results.
    * - C2
      - The 6-bit trim spans +-48 mV at ss_cold against untrimmed offsets of 64 mV: 14.4 mV in 2
        of 32 runs.
@@ -225,3 +231,86 @@ Severity is *blocking* where a binding row or the stage's function fails without
      - Every net that a bench touches is labelled on metal in the OTA's top cell; the fault
        is accepted only where its run prints a figure outside the limit.
      - The OTA labels ctrl, pcm, o1p and o1n on metal in its top cell; its planted fault (second-stage inputs crossed) is caught by the gain row, which reads -73.8 dB at ss_hot (``signoff run signoff/ota.toml``).
+   * - R3-1
+     - Nothing stores the OTA's offset in phi1: about 0.93 mV sigma at its input reaches the
+       residue as Vos/beta, about 9 mV sigma against the residue row's 2.4 mV.
+     - blocking
+     - The offset is to be stored in phi1 as the source's MDAC does (a later step). Until then
+       it is characterised and budgeted: the row ``ota_offset`` (abs at most 2.5 mV, 24 mV at the
+       residue, 8 fixed-seed samples at every corner), the model's draws, and the raw residue over
+       mismatch kept open in ``signoff/pending`` (residue_mismatch).
+     - Open. ``ota_offset`` (``benches/ota_offset.sp``): worst 2.06 mV (ff_cold), sigma 0.92 to
+       0.97 mV over the corners; ``make residue-mismatch`` (MDAC deck, part 1, 2 samples): 1.70 and
+       1.28 %FS at tt, 1.66 and 1.05 %FS at ss_cold, 0.055 to 0.090 %FS with the mean offset
+       taken out; the model draws the offset from the sigma that its own block runs measure
+       (README, model).
+   * - R3-2
+     - The residue rows paid for the flash: 58 s of CPU a conversion for the whole stage against
+       13 s for the MDAC alone, and CI took 297 to 320 CPU-minutes.
+     - blocking
+     - The residue and agreement rows judge the MDAC alone with the decision forced (both codes
+       on each threshold, the selects from the decoder's own cells); the whole stage converts a
+       sine at every corner, and each of its residues is judged against the array's own sample.
+     - ``benches/residue.sp`` on ``benches/mdac_harness.sp`` (10 to 12 s a conversion),
+       ``mbark/agree.py`` on the same deck, ``benches/sine.sp`` with ``array_residue_error``
+       (0.3 %FS, every corner). The whole CI's time and CPU are in the README (simulation time).
+   * - R3-3
+     - The trim's step follows the input pair's gm/Id, so a trim found cold drifts by about
+       20 mV when hot.
+     - major
+     - A later step (a trim that holds over temperature, or a recalibration interval).
+     - Open; not built in this step.
+   * - R3-4
+     - The flash decides on another input than the array samples; the sine ran at tt only.
+     - major
+     - The sine runs at every corner and prints the tracking error directly: each comparator's
+       held gates against the array's sample. The flash's sampling instant is a later step.
+     - Open. Rows ``tracking_error``, ``tracking_lag``, ``tracking_at_steepest`` and
+       ``decision_error`` (printed, no limit): at ss_cold the comparators hold an input 3.0 ns
+       older than the array's sample, 31 mV at the steepest slope and a 30 mV decision error,
+       over the 25 mV redundancy; 4 to 8 mV at the other corners (README, results).
+   * - R3-5
+     - The input switches' time constant moves with the signal: -52.7 dBc of third harmonic at
+       ss_cold, which the model's linear errors left out.
+     - blocking
+     - A sampling bench measures the sampled charge's harmonics at every corner, and the model
+       takes a time constant that depends on the input from it. The switches are a later step.
+     - Open. ``benches/sampling.sp``: HD3 -85.7, -64.8, -53.9 and -103.8 dBc at tt, ss_hot,
+       ss_cold and ff_cold; with the term the model's SNDR is 58.01 dB at ss_hot and 52.53 dB at
+       ss_cold, which fails the sndr row (``signoff/pending``); 59.19 and 59.61 dB without it.
+   * - R3-6
+     - The staircase never asked for more than 0.32 V of residue.
+     - major
+     - Forced points at the redundancy's edges: +-0.4 V at L = 14 and 0, +-50 mV at L = 7.
+     - Row ``residue_overrange`` (0.3 %FS, every corner and part); the output common mode and
+       the second stage's headroom at the largest residue are printed (``residue_output_cm``,
+       ``residue_headroom``): README, results.
+   * - P1
+     - Taking the offset out of the residue over mismatch would redefine a failing row.
+     - blocking
+     - The raw figure stays open until the offset is stored; the offset-free figure is printed
+       beside it only.
+     - ``make residue-mismatch`` prints both; ``signoff/pending`` holds the raw one.
+   * - P2
+     - The CPU table had no margin and missed runs.
+     - major
+     - A line for every bench, the agreement's static points in each part's own short run.
+     - README, simulation time: the measured CPU by bench.
+   * - P3
+     - Eight fixed samples of a sine see little of the flash's lag, and never codes 7 and 8.
+     - major
+     - The tracking error is read from the held gates directly; part 1 starts 2.5 degrees after
+       a zero crossing at 167/360 of the clock, so it converts codes 7, 8, 0 and 14.
+     - ``tests/test_sine.py`` computes part 1's codes from the deck's own numbers; the tracking
+       rows at every corner.
+   * - P4
+     - Nothing would judge the flash's effect on the sample once the residue runs on the MDAC.
+     - major
+     - The sine judges each residue against the array's own sample at every corner.
+     - Row ``array_residue_error``: README, results.
+   * - P5
+     - One package held three designs.
+     - minor
+     - One step a design: this step builds the check; input switches, the offset's storage and
+       the flash's timing with the trim's drift follow.
+     - ``signoff/pending`` and the open rows above.

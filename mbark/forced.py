@@ -43,6 +43,12 @@ DRIVERS = {
 }
 
 
+# Every record starts from one state, input at vcm and the selects of code 7, so that its operating
+# point is the same in every part: at ss_cold the MDAC's operating point converged with the warm-up
+# input at -50 mV and failed with it at +50 mV, before the records shared a start.
+START = (0.0, 7)
+
+
 class ScheduleError(Exception):
     pass
 
@@ -183,11 +189,12 @@ def pwl(name, node, times_values):
 
 
 def input_sources(schedule):
-    """vinp_s and vinn_s: slot j's input from 2 ns after the clock's rise in period j."""
+    """vinp_s and vinn_s: slot j's input from 2 ns after the clock's rise in period j, and slot 0's
+    from 2 ns after time zero, from the common start."""
     lines = []
     for name, node, side in (("vinp_s", "vinp_src", 1), ("vinn_s", "vinn_src", -1)):
         values = [f"{{vcm{side * vin / 2:+.6g}}}" for vin, _ in schedule]
-        points = [("0", values[0])]
+        points = [("0", "{vcm}"), (ns(INPUT_DELAY), "{vcm}"), (ns(INPUT_DELAY + INPUT_EDGE), values[0])]
         for j in range(1, len(schedule)):
             change = CLOCK_RISE + j * PERIOD + INPUT_DELAY
             points += [(ns(change), values[j - 1]), (ns(change + INPUT_EDGE), values[j])]
@@ -204,17 +211,17 @@ def cell_input(name, level):
 
 def select_sources(schedule):
     """One source a driven select cell: slot j's value from 2 ns after the clock pin's fall in
-    period j; a line's breakpoints only where its value changes."""
+    period j, from the common start's code; a line's breakpoints only where its value changes."""
     lines = []
     for name in SELECTS:
         if CELLS[DRIVERS[name]][1] is None:
             continue
-        levels = [cell_input(name, level) for _, level in schedule]
+        levels = [cell_input(name, START[1])] + [cell_input(name, level) for _, level in schedule]
         value = ["0", "{vdd}"]
         points = [("0", value[levels[0]])]
-        for j in range(1, len(schedule)):
+        for j in range(1, len(levels)):
             if levels[j] != levels[j - 1]:
-                change = CLOCK_FALL + j * PERIOD + SELECT_DELAY
+                change = CLOCK_FALL + (j - 1) * PERIOD + SELECT_DELAY
                 points += [(ns(change), value[levels[j - 1]]), (ns(change + SELECT_EDGE), value[levels[j]])]
         lines += pwl(f"vs_{name}", f"in_{name}", points)
     return lines

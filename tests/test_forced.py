@@ -60,8 +60,8 @@ def number(text):
     """A PWL value: 0, {vdd} or {vcm+-x}, at vcm = 0 and vdd = VDD."""
     if text == "{vdd}":
         return VDD
-    match = re.fullmatch(r"\{vcm([+-][0-9.e+-]+)\}", text)
-    return float(match.group(1)) if match else float(text)
+    match = re.fullmatch(r"\{vcm([+-][0-9.e+-]+)?\}", text)
+    return float(match.group(1) or 0) if match else float(text)
 
 
 def seconds(text):

@@ -36,7 +36,8 @@ Engineers of Korea, 2000, in Korean), section IV and its Table 2.
 | bias | `circuit/bias.sp` | constant-gm bias with start-up, OTA bias voltages, vcmi |
 | clkgen | `circuit/clkgen.sp` | non-overlapping phases, early phi1e and phi2e, comparator clock cclk |
 | mcs_decoder | `rtl/mcs_decoder.sv` | selects from adjacent thermometer bits (the source's switching table), code register |
-| top | `circuit/mbark_stage.sp` | the stage with 9.6 pF of supply decoupling; the decks include it with the decoder netlist `build/mcs_decoder.sp` |
+| mdac | `circuit/mdac.sp` | the MDAC: bias, clkgen, OTA, array and switches as the stage wires them, with 9.6 pF of supply decoupling |
+| top | `circuit/mbark_stage.sp` | the stage: the MDAC, the ladder, the flash and the decoder; the decks include it with `circuit/mdac.sp` and the decoder netlist `build/mcs_decoder.sp` |
 
 ## Start-up and operation
 
@@ -44,13 +45,13 @@ After power-up the bias block starts itself (within 2 us at every corner, the `s
 the OTA's switched-capacitor CMFB then settles over the first conversions: from a cold start its
 output common mode took about seven conversions to come within 5 mV of 0.6 V (first cut, one run of 7
 conversions at tt). Give the stage at least that many clocks before you use its residue. The decks
-preset the CMFB's stored charge at start-up instead (`bpreset` in `benches/stage_harness.sp`), so
-every record needs one warm-up conversion. How close that comes to a long warm-up: at tt, the
-residue errors of the four parts in the clean-clone CI run at commit 9879b3f differ from those of
-the same inputs in one whole 31-conversion record (`signoff sim signoff/mbark_stage.toml residue
---corner tt --at part=0`, the same circuit, its operating point found with the default solver) by
-at most 0.107 mV in a part's first judged conversion (part 4 at +285 mV; 0.076 mV in part 2,
-0.064 mV in part 3, 0.012 mV in part 1) and by at most 0.029 mV after it.
+preset the CMFB's stored charge at start-up instead (`bpreset` in `benches/stage_harness.sp` and
+`benches/mdac_harness.sp`), so every record needs one warm-up conversion. How close that comes to a
+long warm-up was measured on the first cut's whole-stage staircase: at tt, the residue errors of its
+four parts in the clean-clone CI run at commit 9879b3f differed from those of the same inputs in one
+whole 31-conversion record by at most 0.107 mV in a part's first judged conversion (part 4 at
++285 mV; 0.076 mV in part 2, 0.064 mV in part 3, 0.012 mV in part 1) and by at most 0.029 mV after
+it.
 
 Each period of the 10 MHz clock has two phases. While clk is high (phi1) the array samples the input
 and the OTA's outputs are reset to vcm. At clk's fall the top-plate switches open first (phi1e, the
@@ -136,10 +137,10 @@ comparators' own decisions, cal_done after 115 clocks, and no wrong flash conver
 draw, so these codes have no transistor reference. The stage deck of the same run is a different
 netlist and draws its own mismatch, so the codes it was given are not its comparators': it decided
 -185 mV as code 2 (a bad conversion, residue 505 mV) and +85 mV as code 8, and its residues read
--1.6 to -3.8 mV from the ideal at the decided codes (0.48 %FS). The residue deck run with mismatch
-at tt, part 1, two samples, showed the same: every point 2.3 to 4.4 mV low, 0.40 and 0.54 %FS against
-the residue_error row's 0.3 %FS (0.041 %FS without mismatch). The locked residue rows run without
-mismatch; this offset is open in `signoff/pending` (residue_mismatch) and `doc/failures.md`.
+-1.6 to -3.8 mV from the ideal at the decided codes (0.48 %FS). The first cut's whole-stage residue
+deck run with mismatch at tt, part 1, two samples, showed the same: every point 2.3 to 4.4 mV low,
+0.40 and 0.54 %FS against the residue_error row's 0.3 %FS. That offset is the OTA's, which nothing
+stores yet (Results, offset); it is open in `signoff/pending` (residue_mismatch).
 
 In ngspice's d_cosim with Icarus, ports wider than 32 bits read as zeros (a 113-bit port hung
 ngspice), so the wrapper gives each trim word its own port; without a `` `timescale `` Icarus counts

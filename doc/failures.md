@@ -56,6 +56,15 @@ cascoded vbp output branch.
 after the fast ramp. Cause: the PMOS gate lagged the ramp. Fix: 1.35 pF from the core's gates to their
 rails, so the core holds its zero state.
 
+**OTA offset bench read 5 to 9 mV at ss_cold.** Symptom: 3 of 8 mismatch samples at ss_cold read
+5.4 to 8.6 mV with both outputs at 1.08 V. Cause: the operating point was not found, and ngspice's
+transient fallback leaves the DC servo's 1 TH inductors open, so the inputs were never servoed.
+Extra node sets, rshunt and iteration options each mended some samples and broke others. Fix:
+`benches/ota_offset.sp` walks the temperature from 25 C to the corner's in 1 C steps (`dc temp`),
+each point starting from the last, and prints nothing unless the last point is at the corner's
+temperature with the inputs on the servo within 1 uV, so a bad point fails the row. Where a plain
+operating point converged, the two agree to about 0.1 uV. `benches/ota_gain.sp` has the same servo.
+
 ## Comparator, trim and ladder
 
 **Kickback compressed the thresholds.** Symptom: conversion-mode offsets of about +-110 mV,
@@ -162,6 +171,17 @@ splitting those nets, and now may not. Fix: the decoder's synthesis buffers ever
 of 7, and `mbark/logic_netlist.py` fails on a net of more than 8 loads (102 cells; 0 violations,
 setup slack 0.247 ns at the slow corner).
 
+**Switch bench's operating point through the transient fallback.** Symptom: signoff noted that an
+operating point converged only through ngspice's transient fallback, which leaves a node floating
+or unsettled; at ss_cold 8 of the bench's operating points ended so, and every one needed gmin
+stepping, with a singular matrix at the first. Cause: with every phase held, some of the drawn OTA's
+inner nodes had no DC path, its first-stage outputs (outputs and ctrl forced) had nothing to set
+them and sat anywhere from 0.05 to 1.03 V over the corners, and the three probed select drivers
+started far from their state. Fix: `.option rshunt=1e12`, 10 kohm from each first-stage output to
+0.5 V (they carry none of the probed currents), and node sets on the bias core and the drivers in
+`benches/switch.sp`. No operating point takes the transient fallback at any corner now; the
+figures moved by at most 0.3 ohm (cmfb_kohm at ss_cold).
+
 ## Residue
 
 **Residue taken after the next stage's switch kicked it.** Symptom: the settled residue moved by about
@@ -188,15 +208,48 @@ hold the applied value; the sine, which moves up to 11 mV in 1 ns near Nyquist, 
 terms). Read again the same way, the residue waves of the clean-clone run at commit 5684fbe give
 0.012 to 0.040 %FS at tt instead of 0.12 to 0.16, and 0.117 at worst (ss_cold part 1) instead of 0.165.
 
-**Residue offset with mismatch (open).** Symptom: with the kit's mismatch the residue sits 2.3 to
-4.4 mV below the ideal at every point: 0.40 and 0.54 %FS in two samples of the residue deck at tt,
-part 1 (`signoff sim signoff/mbark_stage.toml residue --corner tt --at part=1 --samples 2`), and
-0.48 %FS in the calibration bench's stage deck, against the residue_error row's 0.3 %FS; without
-mismatch the same part reads 0.041 %FS. Cause: not yet split. That both samples sit low by about
-3 mV points at something common to the mismatch models rather than one seed's draw, but two samples
-do not show it; the OTA's input offset (which the first stage's short in phi1 holds, R2-1) and the
-switches' injection are the other candidates. The locked residue rows run without mismatch, so CI
-does not see it; it stands in `signoff/pending` (residue_mismatch).
+**Residue offset with mismatch (open, R3-1).** Symptom: with the kit's mismatch the residue sits
+several millivolts off the ideal at every point. The first cut's whole-stage deck gave 0.40 and
+0.54 %FS in two samples at tt, part 1, every point 2.3 to 4.4 mV low. The MDAC deck with the
+selects forced (`make residue-mismatch`, part 1, two fixed-seed samples a corner) gives 1.70 and
+1.28 %FS at tt and 1.66 and 1.05 %FS at ss_cold, against the residue_error row's 0.3 %FS, the
+points sitting 7.7 to 13.3 mV high on average. Cause: the OTA's input offset, which nothing stores in phi1 and which
+reaches the residue as Vos/beta. Taken out as the mean error over the points, it leaves 0.055 to
+0.090 %FS, and the OTA alone gives 0.92 to 0.97 mV sigma over 8 samples at every corner
+(`ota_offset` row). Fix: open. The offset is stored in phi1 in a later step, as the source's MDAC
+does. The locked residue rows run without mismatch, so CI does not see it; it stands in
+`signoff/pending` (residue_mismatch).
+
+**MDAC deck's operating point failed at ss_cold with KLU.** Symptom: gmin and source stepping failed,
+then "Transient op failed, timestep too small". Cause: without the flash's and the ladder's node
+sets, KLU could not find the phase-1 point that Sparse found. Fix: node sets on the OTA's first-stage
+outputs (0.06 V) and outputs (0.74 V) in `benches/mdac_harness.sp`; the figures at tt did not move.
+The first clean-clone CI run with the MDAC deck then stopped the same way at ss_cold in part 4 alone,
+whose warm-up input was +50 mV, while part 3 converged with -50 mV. Fix: every MDAC record starts
+from one state, the input at vcm and the selects of code 7, and steps to its warm-up point 2 ns in
+(`mbark/forced.py`), so every part at a corner has the same operating point. All 16 parts then ran;
+the residue figures at tt moved by at most 5e-6 %FS.
+
+**The voltage across the array is no sample.** Symptom: the sine's residue read against 8 times
+the voltage across the array at phi1e's fall gave 0.39 %FS at tt, with an error that followed the
+input's slope. Cause: while sampling, the differential current through the switch between the
+summing nodes holds them about 1.1 mV apart, and once they float they follow the bottom plates, so
+the voltage across the array keeps moving after the charge is held. Fix: `mbark/sine.py` takes the
+array's charge: the voltage across the array less the summing nodes' difference times their
+capacitance over 8 Cu, a ratio fitted in the 0.3 ns after the switch opens (0.21 to 0.25, as the
+feedback factor gives), and it fails if that charge does not hold still. The same run then reads
+0.012 %FS.
+
+**The flash samples an older input at ss_cold (open, R3-4).** Symptom: on the -1 dBFS sine at
+4.64 MHz the comparators' held inputs lie up to 31 mV from the array's sample at ss_cold, a lag of
+-3.0 ns (the comparators hold the earlier input), and the held overdrive misses the array's by
+30 mV at threshold 9, over the 25 mV of the redundancy; the sample at +70.6 mV was taken as code 9.
+At tt, ss_hot and ff_cold the lag is +0.35 to +0.49 ns and the decision error 4.1 to 8.3 mV, over the
+plan's 6 mV tracking share at tt and ff_cold. Cause: the gates trail the input by about 3.5 ns
+through the cal mux and the gate samplers (150 to 310 kohm near mid-rail at ss_cold), and the
+samplers open 0.7 ns after phi1e. Fix: open; the flash is to sample at the array's instant with a
+short tracking time constant. No conversion was bad, and the numbers are printed (the tracking rows,
+no limit yet).
 
 **phi2's feedthrough taken for a select change.** Symptom: the select margin read -0.17 to -0.25 ns
 at tt and ss_hot after phi2's delay had been lengthened. Cause: the margin was taken from the slope of the
@@ -380,3 +433,19 @@ so 200 draws of a 16,448-point ramp and a 4096-point sine would take about 9 min
 Cause: Icarus interprets the model and writes a line a conversion. Fix: the model bench compiles the
 same sources with Verilator (about 30 s, one job) and keeps a histogram a draw: 200 draws take about
 4 s, and the codes of a 32,768-point ramp came out equal to Icarus's. The unit tests stay in Icarus.
+
+**The stage's offset cost end codes in the DNL.** Symptom: with the OTA's offset drawn in each of the
+200 draws, the dnl row read 82 % at ss_hot and 81 % at ss_cold, and exactly the draws with an offset
+above 1.22 mV failed, each missing 1 to 3 end codes and nothing inside. Cause: the offset shifts the
+whole transfer by about 1.5 LSB a millivolt, while the ramp ran only 2 LSB past each end. Fix: the
+ramp runs 16 LSB past each end (16,896 points, about ten offset sigmas), as a code-density test
+overdrives both ends; 100 % at both corners. The planted trim fault still reads 0 %.
+
+**SNDR at ss_cold with the sampling term (open, R3-5).** Symptom: the model's SNDR reads 52.53 dB at
+ss_cold (10th lowest of 200 draws) against the sndr row's 56 dB; 58.01 dB at ss_hot. Without the term
+it read 59.61 and 59.19 dB. Cause: the input TGs' time constant moves with the signal (1.81 kohm near
+0.57 V at ss_cold, a few hundred ohms at the swing's ends): the sampling bench gives a third
+harmonic of -53.9 dBc at ss_cold, -64.8 dBc at ss_hot, and the model takes it as tau(v) = 572 ps -
+2147 ps/V^2 v^2 at ss_cold. Fix: open; the input switches are to be bootstrapped or widened until the
+harmonics are below -70 dBc. The row stands in `signoff/pending`.
+
