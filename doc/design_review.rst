@@ -161,12 +161,13 @@ Severity is *blocking* where a binding row or the stage's function fails without
      - blocking
      - The whole-stage records run in parts side by side, each with one warm-up conversion
        from a preset state; the comparator went from 85 to 66 transistors; KLU (about 30 %
-       less). The budget is still missed: reltol 1e-4, which C1 needs, takes 2.3 times the
-       time points, and 53 to 93 s of CPU a conversion remain; with the agree bench the whole
-       CI took 53 minutes and 320 CPU-minutes at commit 298f252 (``doc/failures.md``, six
-       attempts; ``signoff/pending``, ci_budget).
-     - Each whole-stage run prints ``cpu_s_per_conversion``; the whole CI's time is in the
-       README: README, simulation time.
+       less). That left 53 to 93 s of CPU a whole-stage conversion at reltol 1e-4, which C1
+       needs, and 297 to 320 CPU-minutes with the agree bench. The residue and agreement rows
+       then moved to the MDAC alone with the decision forced (R3-2, seventh attempt in
+       ``doc/failures.md``).
+     - Each whole-stage and MDAC run prints ``cpu_s_per_conversion``. The clean-clone CI run at
+       commit 6455484 took 19 minutes 51 seconds and 116.7 CPU-minutes on 8 cores, within 30
+       minutes and 150 CPU-minutes: README, simulation time, with the CPU by bench.
    * - C4
      - ``loop.a0_db`` was printed through abs(), so a gain below 0 dB would pass the 76 dB row.
      - major
@@ -191,7 +192,9 @@ Severity is *blocking* where a binding row or the stage's function fails without
      - blocking
      - The plan's CPU table: 25 s a conversion at the slowest corner, one warm-up a part,
        trim runs of a minute.
-     - See C3: not met (README, simulation time).
+     - See C3: the CI budget is met. The whole stage still takes 44 to 46 s a conversion
+       against the plan's 25 s, so only the sine runs it; the MDAC takes 10 to 12 s (README,
+       simulation time).
    * - N2
      - The plan's first trim bounds allow a trim that misses 6 mV.
      - blocking
@@ -202,14 +205,13 @@ Severity is *blocking* where a binding row or the stage's function fails without
      - blocking
      - The model carries an offset and a gain error for each sign of D.
      - ``model/mbark_stage_model.sv`` carries them, and ``tests/test_model.py`` checks that
-       they are applied exactly. The agree bench measures them in its own run of the whole stage
-       at tt (one warm-up and four conversions at +-0.19 and +-0.21 V, D = +-4, 15 mV from any
-       transition; ``benches/agree_static.sp``), fitted against the model's own residue there, and
-       prints the agreement with and without them (``agree.residue_diff_pct_fs`` and
-       ``agree.residue_diff_nostatic_pct_fs``). Once the input was read ahead of the sampling edge
-       (``doc/failures.md``), the four parts gave 0.014 to 0.018 %FS with the terms and 0.015 to
-       0.028 without, so at tt the bare model also meets the row; README, results. The model
-       bench runs them at zero (README, model).
+       they are applied exactly. The agree bench measures them at tt in each part's own run of
+       the MDAC deck, from four static points at +-0.19 and +-0.21 V (D = +-4, 15 mV and more from
+       any transition) converted ahead of the compared points, fitted against the model's own
+       residue there, and prints the agreement with and without them
+       (``agree.residue_diff_pct_fs`` and ``agree.residue_diff_nostatic_pct_fs``): 0.015 to
+       0.020 %FS with the terms and 0.021 to 0.031 without, so at tt the bare model also meets
+       the row; README, agreement. The model bench runs them at zero (README, model).
    * - N4
      - The flow's bound from the comparators to the selects is already missed.
      - major

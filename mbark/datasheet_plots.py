@@ -102,7 +102,9 @@ def plot_residue(run, target):
     lower.plot([1e3 * p[0] for p in agreement], [p[3] for p in agreement], "x", ms=5, color="black")
     upper.set_ylabel("residue (mV)")
     upper.set_title("Residue at each code transition, both codes (MDAC; model at tt)", fontsize=9)
-    upper.legend(fontsize=7, ncol=5, loc="lower center")
+    # leave room under the -vref edge point for the legend
+    upper.set_ylim(-560, 460)
+    upper.legend(fontsize=7, ncol=6, loc="lower center", handletextpad=0.2, columnspacing=0.8)
     upper.grid(alpha=0.3)
     limit = 0.003 * 800
     for sign in (-1, 1):

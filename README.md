@@ -154,29 +154,37 @@ The datasheet, `doc/datasheet.md`, gives the pins, operating conditions, modes a
 performance over the corners, with plots.
 
 The figures below come from one clean-clone run of `.ci/run` (`make test`, which runs
-`signoff run` on every configuration in `signoff/`) at commit 298f252, on 8 cores; it ended
-`SIGNOFF PASS` for all three configurations. "tt" is 1.2 V and 27 C. The other corners are ss_hot
+`signoff run` on every configuration in `signoff/`) at commit 6455484, on 8 cores. It ended
+`SIGNOFF PASS` for caparray and ota, and `SIGNOFF OPEN` for mbark_stage, whose one failed row, sndr
+at ss_cold, stands in `signoff/pending`. "tt" is 1.2 V and 27 C. The other corners are ss_hot
 (1.08 V, 85 C), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C). "worst" is the worst of the four
-corners, of the four parts of the residue staircase, of the 8 fixed-seed mismatch samples for the
-trim rows, and of the two slow corners for the model rows. The OTA and the capacitor array are
+corners, of the parts of a split record, of the 8 fixed-seed mismatch samples for the trim and
+offset rows, and of the two slow corners for the model rows. The OTA and the capacitor array are
 simulated from their extracted layouts (capacitance only), and everything else from its schematic
 with junction areas and estimated wire loads. The model takes its parameters from block runs of those
-netlists at the same corner. Open items are listed with their reasons in `signoff/pending`. Earlier
-clean-clone runs repeated to within 0.0005 %FS of residue error and 0.3 ps of select margin, not to
-the last digit.
+netlists at the same corner. Open items are listed with their reasons in `signoff/pending`.
+
+The residue rows judge the MDAC alone (`benches/residue.sp` on `benches/mdac_harness.sp`: bias,
+clock generator, OTA, array and switches as `circuit/mdac.sp` wires them, with the stage's pin
+impedances, supply decoupling and next-stage load, and no flash, ladder or decoder). The flash's
+decision is forced: each select line is driven by the decoder's own kit cell from a source that
+carries the decoder's function of the forced code (`mbark/forced.py`, checked against the switching
+table), 2 ns after the clock pin's fall. The whole stage, flash and decoder included, converts a
+-1 dBFS sine near Nyquist at every corner, and each of its residues is judged against the array's own
+sample.
 
 | row | limit | at tt | worst (where) | netlist | status |
 |---|---|---|---|---|---|
-| residue_error (`residue.error_pct_fs`) | <= 0.3 %FS | 0.041 | 0.117 (ss_cold part 1) | OTA and array extracted | met |
+| residue_error (`residue.error_pct_fs`) | <= 0.3 %FS | 0.031 | 0.078 (ss_cold part 1) | MDAC, OTA and array extracted | met |
 | ota_gain (`loop.a0_db`) | >= 76 dB | 86.9 | 82.8 (ss_hot) | OTA extracted | met |
 | ota_pm (`loop.pm_deg`) | >= 60 deg | 69.6 | 67.3 (ff_cold) | OTA and array extracted | met |
-| comp_offset_trimmed (`trim.offset_after_mv`) | <= 6 mV | 2.81 | 4.06 (ff_cold sample 8) | schematic | met |
+| comp_offset_trimmed (`trim.offset_after_mv`) | <= 6 mV | 2.81 | 4.06 (ff_cold sample 2) | schematic | met |
 | dnl (`model.dnl_yield_pct`) | >= 95 % | - | 100 (ss_hot and ss_cold) | model | met |
-| sndr (`model.sndr_db`) | >= 56 dB | - | 59.17 (ss_hot) | model, noise from .noise | met |
-| power (`sine.power_mw`) | <= 3.6 mW | 0.96 | tt only | OTA and array extracted | met |
-| agreement (`agree.residue_diff_pct_fs`) | <= 0.1 %FS | 0.019 | tt only (part 3) | model against OTA and array extracted | met |
-| function_typical (`sine.bad_conversions`) | 0 | 0 | tt only | OTA and array extracted | met |
-| function (`residue.bad_conversions`) | 0 | 0 | 0 | OTA and array extracted | met |
+| sndr (`model.sndr_db`) | >= 56 dB | - | 52.53 (ss_cold); 58.01 at ss_hot | model, with its sampling term, noise from .noise | **missed at ss_cold, open** |
+| power (`sine.power_mw`) | <= 3.6 mW | 0.961 | tt only (part 2) | whole stage, OTA and array extracted | met |
+| agreement (`agree.residue_diff_pct_fs`) | <= 0.1 %FS | 0.020 | tt only (part 4) | model against the MDAC, OTA and array extracted | met |
+| function_typical (`sine.bad_conversions`) | 0 | 0 | tt only | whole stage | met |
+| function (`sine.bad_conversions`) | 0 | 0 | 0 | whole stage | met |
 | cmfb_pm (`loop.cm_pm_deg`) | >= 45 deg | 73.4 | 71.8 (ff_cold) | OTA and array extracted | met |
 | startup (`startup.settle_us`) | <= 2 us | 0 | 0.15 (ss_hot) | schematic | met |
 | logic_bench (`logic.failures`) | 0 | 0 | no corners | RTL in Icarus, the model's comparators | met |
@@ -184,8 +192,8 @@ the last digit.
 | flow_setup (`flow.setup_slack_ns`) | >= 0 ns | - | 0.247 (slow corner, q[8] to selcm[7]) | routed logic | met |
 | flow_hold (`flow.hold_slack_ns`) | >= 0 ns | - | 0.122 (fast corner) | routed logic | met |
 | flow_violations (`flow.violations`) | 0 | - | 0 (both corners) | routed logic | met |
-| comp_offset_untrimmed (`trim.offset_before_mv`) | printed | 52.5 | 61.5 (ss_hot sample 7) | schematic | printed |
-| sndr_stretch (`model.sndr_db`) | >= 59 dB, stretch | - | 59.17 (ss_hot) | model | met |
+| comp_offset_untrimmed (`trim.offset_before_mv`) | printed | 34.5 | 61.5 (ss_hot sample 7) | schematic | printed |
+| sndr_stretch (`model.sndr_db`) | >= 59 dB, stretch | - | 52.53 (ss_cold); 58.01 at ss_hot | model | missed |
 | dnl_stretch (`model.dnl05_yield_pct`) | >= 95 %, stretch | - | 100 (ss_hot and ss_cold) | model | met |
 
 The three planted faults of the stage's configuration fail their rows in the same run: the bias
@@ -196,12 +204,15 @@ The project's own rows, from the same run:
 
 | row | limit | at tt | worst (where) | netlist | status |
 |---|---|---|---|---|---|
+| residue_overrange (`residue.overrange_error_pct_fs`, R3-6) | <= 0.3 %FS | 0.041 | 0.153 (ss_cold part 1, +0.4 V at L = 14) | MDAC, OTA and array extracted | met |
+| array_residue_error (`sine.array_residue_error_pct_fs`, R3-2) | <= 0.3 %FS | 0.056 | 0.147 (ss_cold) | whole stage, OTA and array extracted | met |
+| select_margin (`sine.select_margin_ns`, DR4) | >= 0.3 ns | 1.69 | 1.15 (ff_cold) | whole stage | met |
+| ota_offset (`ota_offset.offset_mv`, R3-1) | <= 2.5 mV | 2.00 | 2.06 (ff_cold sample 6) | OTA extracted, 8 mismatch samples | met |
 | sampling_before_compare (`clkgen.cclk_gap_ns`, DR3) | >= 0.2 ns | 0.41 | 0.28 (ff_cold) | schematic | met |
 | input_switch_lag (`clkgen.phi1_lag_ns`) | 0.3 to 0.8 ns | 0.48 | 0.34 (ff_cold) | schematic | met |
 | phi2_after_phi1 (`clkgen.phi2_gap_ns`, DR4) | >= 1 ns | 3.02 | 2.04 (ff_cold) | schematic | met |
 | phi2e_lead (`clkgen.phi2e_lead_ns`) | >= 0.2 ns | 0.47 | 0.32 (ff_cold) | schematic | met |
 | settling_window (`clkgen.settle_window_ns`) | >= 40 ns | 46.9 | 45.4 (ss_hot) | schematic | met |
-| select_margin (`residue.select_margin_ns`, DR4) | >= 0.3 ns | 1.66 | 1.09 (ss_cold part 2) | OTA and array extracted | met |
 | feedback_factor (`loop.feedback_db`, DR5) | 17 to 22 dB | 20.1 | 20.3 (ff_cold) | OTA and array extracted | met |
 | input_switch_ron (`switch.input_kohm`, DR7) | <= 2 kohm | 0.29 | 1.81 (ss_cold) | schematic | met |
 | dac_switch_ron (`switch.dac_kohm`) | <= 5 kohm | 1.22 | 3.82 (ss_cold) | schematic | met |
@@ -209,18 +220,140 @@ The project's own rows, from the same run:
 | reset_switch_ron (`switch.reset_kohm`) | <= 5 kohm | 0.55 | 3.82 (ss_cold) | schematic | met |
 | cmfb_switch_ron (`switch.cmfb_kohm`) | <= 5 kohm | 0.79 | 4.22 (ss_cold) | OTA extracted | met |
 
+Printed without a limit (stretch rows with no bound), from the same run:
+
+| row | tt | ss_hot | ss_cold | ff_cold | netlist |
+|---|---|---|---|---|---|
+| sampling_hd2 (`sampling.hd2_dbc`) | -123.9 | -116.6 | -118.0 | -137.0 | sampling network |
+| sampling_hd3 (`sampling.hd3_dbc`) | -85.7 | -64.8 | -53.9 | -103.8 | sampling network |
+| sampling_thd (`sampling.thd_dbc`) | -85.5 | -64.5 | -53.4 | -103.0 | sampling network |
+| tracking_error (`sine.tracking_error_mv`) | 8.56 | 7.33 | 30.95 | 7.83 | whole stage |
+| tracking_lag (`sine.tracking_lag_ps`) | +365 | +361 | -3028 | +354 | whole stage |
+| tracking_at_steepest (`sine.tracking_at_steepest_mv`) | +3.79 | +3.75 | -31.46 | +3.68 | whole stage |
+| decision_error (`sine.decision_error_mv`) | 6.52 | 4.14 | 30.08 | 8.26 | whole stage |
+| residue_output_cm (`residue.output_cm_v`), parts 1 to 4 | 0.630 to 0.642 | 0.595 to 0.608 | 0.720 to 0.733 | 0.671 to 0.682 | MDAC |
+| residue_headroom (`residue.headroom_mv`), least of parts 1 to 4 | 69.0 | -32.2 | 23.2 | 184.3 | MDAC, OTA extracted |
+
 The trim bench also prints the offset difference between conversion and cal modes
 (`trim.mode_difference_mv`, not a row), 1.63 mV at most, of which about half a step is the designed
 half unit. The residue is judged against 8 vin - D vref with vin and vref read at the stage's pins
-1 ns before the sampling edge, where vref reads 0.3975 V at tt (DR1).
+1 ns before the sampling edge. On the MDAC deck, which has no ladder, vref reads 0.4000 V at the
+pins; on the whole stage the ladder's 50 uA lowers it to 0.3975 V at tt (DR1).
 
-The comparators see the input through their cal mux and sampler TGs, which read 150 to 310 kohm near
-0.5 to 0.6 V at ss_cold, so near Nyquist they decide on a slightly later input than the array
-samples. The sine deck run at ss_cold (`signoff sim signoff/mbark_stage.toml sine --corner ss_cold
---at part=1` and `part=2`, not in CI, whose function_typical row is at tt) gave no bad conversion in
-16 judged conversions. Its worst decision fell 12.1 mV outside the decided code's input interval
-(-62.4 mV taken as code 5, near the sine's steepest point). With the trimmed offset on top (4.1 mV
-at most in the trim bench) that is about 16 mV, inside the 25 mV that the redundancy allows.
+### Residue on the MDAC
+
+Each of the 14 thresholds (2k - 15) vref / 16 is converted once with each of its two codes: L = k
+(residue -vref/2) in parts 1 and 2, and L = k - 1 (+vref/2) in parts 3 and 4. Each part adds one
+point at the redundancy's edge, where a comparator 25 mV off would put the residue at +-vref: +0.4 V
+at L = 14, -0.4 V at L = 0, and +50 mV and -50 mV at L = 7. Within a part the input's sign alternates
+from one conversion to the next, from the far end inwards (DR4), after one warm-up at the opposite
+of its first point. Every record starts from one state (the input at vcm, the selects of code 7), so
+all parts at a corner share one operating point.
+
+| corner | error_pct_fs, parts 1 to 4 | overrange_error_pct_fs, parts 1 to 4 | output common mode at the largest residue (V) | headroom (mV) | select margin (ns) | CPU a conversion (s) |
+|---|---|---|---|---|---|---|
+| tt | 0.031 0.027 0.023 0.028 | 0.041 0.040 0.020 0.021 | 0.630 to 0.642 | 69.0 to 79.0 | 1.65 | 10.8 to 11.0 |
+| ss_hot | 0.045 0.046 0.043 0.046 | 0.062 0.060 0.055 0.053 | 0.595 to 0.608 | -32.2 to -21.9 | 3.45 | 10.1 to 10.5 |
+| ss_cold | 0.078 0.067 0.053 0.058 | 0.153 0.139 0.139 0.126 | 0.720 to 0.733 | 23.2 to 36.8 | 2.33 | 10.8 to 11.8 |
+| ff_cold | 0.019 0.016 0.013 0.011 | 0.019 0.022 0.001 0.006 | 0.671 to 0.682 | 184 to 194 | 0.48 | 10.7 to 11.2 |
+
+The headroom is the smallest VDS - VDSAT of the OTA's four output devices (PSP's vds and vdss, the
+PMOS loads and the NMOS cascodes of the extracted OTA) at the part's largest residue, about +-0.4 V.
+At ss_hot it is negative: at a residue of +-vref one output device leaves saturation by 22 to 32 mV,
+and the residue there still lies within 0.062 %FS of the ideal. The largest overrange error is
+-1.22 mV at ss_cold, +0.4 V at L = 14, where the output common mode sits at 0.72 V. The deck's select
+margin follows phi2 alone, because one delay serves every corner: it is milder than the whole
+stage's at ss_cold (2.33 against 1.21 ns) and tighter at ff_cold (0.48 against 1.15 ns).
+
+### The whole stage on a sine
+
+`benches/sine.sp` converts a -1 dBFS sine (0.3565 V differential amplitude) at 167/360 of the clock
+(4.639 MHz), one warm-up and 8 judged conversions a part. Each conversion steps the sine by 167
+degrees, so consecutive samples nearly alternate in sign (DR4), while their phases modulo 180 degrees
+walk back 13 degrees a conversion. Part 1 starts 2.5 degrees after a rising zero crossing, so its
+ideal codes are 7, 8, 4, 11, 2, 13, 0 and 14; part 2, at tt only, continues 8 conversions on (0, 13,
+1, 12, 4, 9, 7, 5). The array's sample is read as the summing nodes' charge once the top-plate switch
+opens (`doc/failures.md`, "The voltage across the array is no sample"), and each comparator's held
+signal and reference gates are read where its gate samplers open.
+
+| run | select margin (ns) | array residue (%FS) | tracking error (mV) | lag (ps) | at the steepest slope (mV) | decision error (mV) | power (mW) | CPU a conversion (s) |
+|---|---|---|---|---|---|---|---|---|
+| tt part 1 | 1.69 | 0.056 | 8.56 | +365 | +3.79 | 6.52 | 0.960 | 46.5 |
+| tt part 2 | 1.69 | 0.053 | 9.67 | +493 | +5.13 | 4.75 | 0.961 | 45.4 |
+| ss_hot part 1 | 2.22 | 0.101 | 7.33 | +361 | +3.75 | 4.14 | 0.928 | 44.1 |
+| ss_cold part 1 | 1.21 | 0.147 | 30.95 | -3028 | -31.46 | 30.08 | 0.532 | 45.2 |
+| ff_cold part 1 | 1.15 | 0.078 | 7.83 | +354 | +3.68 | 8.26 | 0.916 | 45.1 |
+
+No conversion was bad at any corner. The tracking error is the largest difference over the 14
+comparators and 8 conversions between a comparator's held signal input and the array's sample; at
+tt most of it is a gain of about 2.2 % in the held signals (the samplers' injection), so the lag is
+taken only near zero crossings. The decision error compares each comparator's held overdrive (signal
+less reference gates) with the array's sample less the threshold, for thresholds within 25 mV of the
+sample: it is the figure against the plan's 6 mV tracking share. At ss_cold the comparators hold an
+input 3.0 ns older than the array's sample (the gates trail the input through the cal mux and the
+gate samplers, 150 to 310 kohm near mid-rail, and the samplers open 0.7 ns after phi1e), which is
+31 mV at the steepest slope, over the 25 mV of the redundancy; the sample at +70.6 mV was decided as
+code 9, so part 1 did not convert code 8 there. This is open (R3-4, `doc/failures.md`). At tt and
+ff_cold the decision error is 6.5 and 8.3 mV, above the 6 mV share.
+
+### Sampling distortion
+
+`benches/sampling.sp` runs the sampling network alone at every corner: the 50 ohm sources, the 16
+input TGs, the array extracted, the top-plate switches to vcmi from the real bias block, and the
+real clock generator; in phi2 every bottom plate goes to vcm through its TG on phi2, with no DAC
+drivers. A -1 dBFS sine at 15/32 of the clock (4.6875 MHz, the coherent frequency of 32 samples
+nearest the SNDR row's 4.90 MHz) is sampled after one warm-up period, and each sample is read across
+the floating top plates late in phi2. `mbark/sampling.py` gives the harmonics and fits the tracking
+time constant tau(v) = tau0 + tau1 v + tau2 v^2, with the sample v - tau(v) dv/dt, gain and offset
+free.
+
+| corner | HD2 (dBc) | HD3 (dBc) | THD (dBc) | tau0 (ps) | tau2 (ps/V^2) | CPU (s) |
+|---|---|---|---|---|---|---|
+| tt | -123.9 | -85.7 | -85.5 | 258 | -55 | 69 |
+| ss_hot | -116.6 | -64.8 | -64.5 | 431 | -612 | 69 |
+| ss_cold | -118.0 | -53.9 | -53.4 | 572 | -2147 | 75 |
+| ff_cold | -137.0 | -103.8 | -103.0 | 184 | +7 | 69 |
+
+tau1 is below 0.04 ps/V at every corner. The third harmonic comes from the input TGs, whose
+resistance peaks near 0.57 V at ss_cold (1.81 kohm, the input_switch_ron row) and falls at the
+swing's ends. The plan's sampling line bounds these harmonics at -70 dBc, which the input switches
+meet only at tt and ff_cold; the fit cannot carry the fifth harmonic (-63.3 dBc at ss_cold), which
+is most of what it leaves (172 uV rms at ss_cold). The model takes tau(v) from the same deck at its
+own corner (Model, below).
+
+### Offset
+
+The OTA's input-referred offset, from `benches/ota_offset.sp` on the drawn OTA alone in the
+amplification phase (the gain bench's DC servo settles the outputs at balance, so its input
+difference is the offset), 8 fixed-seed mismatch samples at each corner:
+
+| corner | signed offsets, samples 1 to 8 (mV) | sigma (mV) | worst abs (mV) |
+|---|---|---|---|
+| tt | +0.727 +0.030 +0.568 -0.390 +0.662 -1.997 -0.668 +0.439 | 0.93 | 2.00 |
+| ss_hot | +0.616 +0.187 +0.606 -0.419 +0.649 -1.945 -0.751 +0.506 | 0.92 | 1.95 |
+| ss_cold | +1.071 -0.625 +0.451 -0.456 +0.526 -2.024 -0.341 +0.494 | 0.97 | 2.02 |
+| ff_cold | +0.910 -0.285 +0.495 -0.353 +0.621 -2.062 -0.493 +0.395 | 0.94 | 2.06 |
+
+Nothing stores this offset yet, so it reaches the residue as Vos/beta (beta 0.099, from the
+feedback_factor row's 20.1 dB): 2.06 mV is 20.8 mV at the residue, within the 24 mV that the plan
+gives the stage's own offset, and 2.6 mV referred to the input. The comparators keep 25 - 2.6 =
+22.4 mV of the redundancy for their own error.
+
+With the kit's mismatch the residue misses its 0.3 %FS (`make residue-mismatch`: the MDAC deck,
+part 1, two fixed-seed samples at tt and ss_cold):
+
+| run | error_pct_fs (offset included) | mean error (mV) | referred to the input (mV) | error with the mean taken out (%FS) |
+|---|---|---|---|---|
+| tt, nominal | 0.031 | +0.145 | +0.018 | 0.015 |
+| tt, sample 1 | 1.704 | +13.27 | +1.66 | 0.055 |
+| tt, sample 2 | 1.278 | +9.59 | +1.20 | 0.083 |
+| ss_cold, nominal | 0.078 | +0.448 | +0.056 | 0.022 |
+| ss_cold, sample 1 | 1.657 | +12.61 | +1.58 | 0.081 |
+| ss_cold, sample 2 | 1.047 | +7.71 | +0.96 | 0.090 |
+
+So the offset is the error, and what is left without it stays within 0.09 %FS. The raw figure is
+open in `signoff/pending` (residue_mismatch) until the offset is stored in phi1, as the source's MDAC
+does. The locked residue rows run without mismatch.
 
 ### Drawn core
 
@@ -284,24 +417,42 @@ each row:
 | cmfb_switch_ron | <= 5 kohm | 4.22 (ss_cold_bcs) |
 
 The trim bench ran at each crossing without mismatch, where its rows (8 samples) are left out: the
-offset after trim was at most 1.56 mV. The whole-stage decks are not run at the crossings.
+offset after trim was at most 1.56 mV. The whole-stage decks are not run at the crossings, and
+neither are the MDAC residue deck, the sampling bench and the offset bench, which came after this
+run.
 
 ### Simulation time
 
 The stage decks run at the configuration's reltol of 1e-4 with KLU (`doc/failures.md` gives why).
-In the clean-clone run above (`CI=true HOME=$(mktemp -d) bash .ci/run` in a clone beside the
-project, lock compared, on 8 cores shared with one other simulation), a whole-stage conversion took
-71 to 93 s of CPU (each run's `cpu_s_per_conversion`), and all 26 stage runs finished: 16 residue
-parts, 2 sine parts, and 4 agree parts of 13 conversions each (a static run of 5, then 8). The whole
-`.ci/run` took 53 minutes and 320 CPU-minutes (`/usr/bin/time`): the residue parts 176 CPU-minutes,
-the sine 26, the agree bench about 70. The earlier clean-clone runs, without the agree bench, took
-33 to 37 minutes and 204 to 230 CPU-minutes at 53 to 68 s a conversion. The final clean-clone run at commit
-aee75c7, the same way, took 47 minutes and 304 CPU-minutes at 67 to 83 s a conversion, with the same
-verdicts and figures to within 0.0003 %FS, and a last one at commit 5ac102e (documents only after
-aee75c7) took 44 minutes and 297 CPU-minutes with the same verdicts. This misses the budget of 30 minutes on 8 cores and 150
-CPU-minutes, at about 3 times the plan's 25 s a conversion; on a machine of 2 cores the CI would take
-over two hours (open, `signoff/pending` ci_budget,
-`doc/failures.md`).
+The residue and agreement rows run on the MDAC alone, at 10.1 to 11.8 s of CPU a conversion, and only
+the sine runs the whole stage, at 44 to 46 s a conversion (each run's `cpu_s_per_conversion`). The
+clean-clone run above (`CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run` in a clone beside
+the project, lock compared, on 8 cores with nothing else running) took 19 minutes 51 seconds and
+116.7 CPU-minutes, children included, within the budget of 30 minutes on 8 cores and 150 CPU-minutes.
+On a machine of 2 cores that is about an hour of simulation, inside CI's 120 minutes. The CPU by
+bench, from wrappers that timed every ngspice, Icarus, Verilator, Magic, KLayout and Yosys run of the
+same CI by its working folder:
+
+| bench | runs | CPU-minutes |
+|---|---|---|
+| sine, the whole stage | 5 parts of 1 warm-up and 8 conversions | 34.2 |
+| residue, the MDAC | 16 parts of 1 + 8 | 26.5 |
+| trim | 4 corners x 8 samples | 24.3 |
+| agree, the MDAC | 4 parts of 1 + 4 static + 7 | 8.4 |
+| sampling network | 4 corners | 4.7 |
+| model, with its block runs | 2 corners | 3.1 |
+| planted faults (the model's twice, startup, OTA, array) | | 3.7 |
+| loop, startup, clkgen, switch | 4 corners each | 4.5 |
+| OTA offset | 4 corners x 8 samples | 0.3 |
+| analog configurations (extraction, DRC, LVS, own rows) | 2 | 0.7 |
+| unit tests and logic benches | | 2.1 |
+| the rest (Python, builds, the flow) | | 4.0 |
+| total | | 116.7 |
+
+The earlier clean-clone runs, which ran the residue and agreement rows on the whole stage, took 44
+to 53 minutes and 297 to 320 CPU-minutes (commits 298f252 to 5ac102e). A first run of this check, at
+commit ac07f18, took 22 minutes and 131 CPU-minutes, with one residue part at ss_cold stopped at its
+operating point (`doc/failures.md`).
 
 ### Logic timing
 
@@ -325,9 +476,9 @@ back end (`model/backend_model.sv`) that makes 10-bit codes (code = 64 D + back-
 samples onto eight unit capacitors a side, each with its own error, takes its selects from the
 decoder itself (`rtl/mcs_decoder.sv`), solves each summing node's charge with the commutated
 feedback capacitor, and carries finite gain, single-pole settling, comparator offsets with their
-trim and its calibration search, a static offset and gain error for each sign of D, and seeded
-noise. `python3 -m pytest -q tests/test_model.py tests/test_model_bench.py` (in the unit tests)
-checks it in Icarus:
+trim and its calibration search, the OTA's input offset, a sampling time constant that moves with
+the input, a static offset and gain error for each sign of D, and seeded noise. `python3 -m pytest
+-q tests/test_model.py tests/test_model_bench.py` (in the unit tests) checks it in Icarus:
 
 | check | result |
 |---|---|
@@ -338,6 +489,9 @@ checks it in Icarus:
 | A0 = 80 dB, beta = 0.105 | gain error 0.0952 % against 1/(A0 beta) = 0.0953 % |
 | calibration, offsets of +20.4 / -20.4 mV at a 1 mV step | trims 84 / 44, each trip point within half a step |
 | calibration with a negative step | every trim runs to 127 |
+| sampling time constant of zero | residues unchanged |
+| known tau0, tau1, tau2 at a known slope | the sample lags by tau(v) dv/dt, low on a rising input |
+| OTA offset of +-2 mV (its inp less inn) | the residue moves by -Vos/beta, each sign |
 
 The model bench (`signoff sim signoff/mbark_stage.toml model --corner ss_hot`, `mbark/model_bench.py`)
 takes every parameter from block runs at the corner it is given, through the same cells as the decks
@@ -352,6 +506,8 @@ takes every parameter from block runs at the corner it is given, through the sam
 | sampled noise (kT/C of the phi1 network) | `benches/model_sampling.sp`, .noise from 1 kHz | 96.4 uV rms | 82.8 uV rms |
 | amplifier noise at the output | the loop network, .noise from 1 MHz | 914 uV rms | 746 uV rms |
 | input-referred noise of a conversion | sampled and amplifier / 8, root sum of squares | 149 uV rms | 125 uV rms |
+| sampling time constant, tau0 / tau1 / tau2 | `benches/sampling.sp`, fitted to its 32 samples | 431 ps / 0.001 ps/V / -612 ps/V^2 | 572 ps / -0.04 ps/V / -2147 ps/V^2 |
+| OTA offset sigma | `benches/ota_offset.sp`, 8 fixed-seed mismatch runs | 0.92 mV | 0.97 mV |
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise is an
 estimate from .noise: the sampled network with every switch of phi1 on, and the amplification-phase
@@ -361,49 +517,62 @@ error, and each of the 200 draws adds a random error of sigma 1 % / sqrt(81 um2)
 the kit's cap_cmim mismatch model and the unit's size in the array's netlist. The comparator offsets
 are drawn with sigma 15 mV, the plan's untrimmed bound (an offset sigma of the transistors needs a
 mismatch run of many comparators), and each draw is calibrated by the engine's search with the
-measured step and sign. The settling window is the 40 ns that the settling_window row holds. The
-static offset and gain error of each sign of D are zero here; the agree bench measures them at tt.
+measured step and sign. Each draw also takes an OTA input offset from the sigma that the bench
+measures with the kit's mismatch switched on in its own runs (the header's corner sections swapped
+for their mismatch sections, fixed seeds 1 to 8), and applies it at the OTA's input, where it reaches
+the residue as Vos/beta. Each conversion of the sine takes the input's slope, and the sample lags by
+tau(v) times it; the ramp's slope is about 500 V/s, so the term leaves the DNL alone. The settling
+window is the 40 ns that the settling_window row holds. The static offset and gain error of each sign
+of D are zero here; the agree bench measures them at tt.
 
-Each draw converts a noise-free ramp of 16,448 points (DNL by code density, 16 hits a code) and a
--1 dBFS sine of 4096 points at 4.8999 MHz (coherent, 2007 cycles) with its noise. The model is
-compiled by Verilator (about 30 s), and the 200 draws then take a few seconds.
+Each draw converts a noise-free ramp of 16,896 points (DNL by code density, 16 hits a code, 16 LSB
+past each end so that the stage's offset keeps the end codes) and a -1 dBFS sine of 4096 points at
+4.8999 MHz (coherent, 2007 cycles) with its noise, once with the sampling term and once without. The
+model is compiled by Verilator (about 30 s), and the 200 draws then take a few seconds.
 
 | row | limit | ss_hot | ss_cold |
 |---|---|---|---|
 | dnl (`model.dnl_yield_pct`, +-0.75 LSB, no missing code) | >= 95 % | 100 % | 100 % |
 | dnl_stretch (`model.dnl05_yield_pct`, +-0.5 LSB) | >= 95 % | 100 % | 100 % |
-| sndr (`model.sndr_db`, 10th lowest of 200) | >= 56 dB | 59.17 | 59.61 |
-| sndr_stretch | >= 59 dB | 59.17 | 59.61 |
+| sndr (`model.sndr_db`, 10th lowest of 200, with the sampling term) | >= 56 dB | 58.01 | **52.53** |
+| SNDR without the sampling term (`model.sndr_nosampling_db`, not a row) | - | 59.19 | 59.61 |
+| sndr_stretch | >= 59 dB | 58.01 | 52.53 |
 
-The worst DNL of any draw was 0.19 LSB at both corners. Runs of the bench alone at each corner
-(`signoff sim signoff/mbark_stage.toml model --corner ss_hot`, and `ss_cold`) took under a minute each
-and gave the figures above, which the clean-clone run repeated to the last digit.
-The planted fault `tests/faults/trim_msb_wrong_side.patch` (trim bit 6 drawn on the other x node)
-makes the block run measure a step of -6.44 mV; the calibration then runs every trim to an end, and
-the dnl row reads 0 % (SNDR 7.8 dB) at ss_hot.
+The sampling term costs 1.2 dB at ss_hot and 7.1 dB at ss_cold, where the SNDR row now fails: the
+transistors' third harmonic (-53.9 dBc at 4.69 MHz in the sampling bench) stands above the noise.
+This is open in `signoff/pending` until the input switches are bootstrapped or widened. The fit
+leaves out the fifth harmonic (-63.3 dBc at ss_cold), so the true figure there is probably a few
+tenths of a dB lower. The worst DNL of any draw was 0.19 LSB at both corners. The OTA's offset made
+the first runs of the wider model lose end codes on a ramp 2 LSB past each end (`doc/failures.md`).
+Runs of the bench alone at each corner (`signoff sim signoff/mbark_stage.toml model --corner ss_hot`,
+and `ss_cold`) took about 2 minutes of CPU each and gave the figures above, which the clean-clone run
+repeated to the last digit. The planted fault `tests/faults/trim_msb_wrong_side.patch` (trim bit 6
+drawn on the other x node) makes the block run measure a step of -6.44 mV; the calibration then runs
+every trim to an end, and the dnl row reads 0 % (SNDR 7.8 dB) at ss_hot.
 
 ### Agreement
 
-The agree bench (`mbark/agree.py`, bench `agree`, in four parts at tt) runs the whole stage twice in
-each part. Its static run converts +-0.19 and +-0.21 V (D = +-4, 15 mV from any transition) after a
-warm-up, and fits an offset and a gain error of the residue for each sign of D against the model's
-own residue there (`benches/agree_static.sp`). Its transition run converts the part's seven points,
-10 mV beside the transitions (`benches/agree.sp`). The model (`model/agree_tb.sv`) is then given each
-point's vin and vref as read at the pins and the transistors' decided code, noise-free, and the
-residues are compared at that code; a point where the model's own flash would decide otherwise is
-counted apart (`agree.code_mismatches`). From the clean-clone run:
+The agree bench (`mbark/agree.py`, bench `agree`, in four parts at tt) runs the MDAC deck once a
+part, with the flash's decision forced (`benches/agree.sp` on `benches/mdac_harness.sp`). After a
+warm-up, each record converts four static points, +-0.19 and +-0.21 V at D = +-4 (15 mV and more
+from any threshold), and then the part's seven threshold points of the residue deck. The static
+points give an offset and a gain error of the residue for each sign of D, fitted against the
+model's own residue there; they are never compared. The parts run side by side and share no results,
+so each part converts its own static points, at a cost of about 3 CPU-minutes for the four. The
+model (`model/agree_tb.sv`) is then given each point's vin and vref as read at the pins and the
+forced code, noise-free, and the residues are compared at that code. From the clean-clone run:
 
-| part | with the static terms | without them | code mismatches |
+| part | with the static terms | without them | CPU a conversion (s) |
 |---|---|---|---|
-| 1 | 0.0140 %FS | 0.0147 %FS | 0 |
-| 2 | 0.0142 | 0.0147 | 0 |
-| 3 | 0.0185 | 0.0280 | 0 |
-| 4 | 0.0178 | 0.0266 | 0 |
+| 1 | 0.0154 %FS | 0.0314 %FS | 10.5 |
+| 2 | 0.0145 | 0.0275 | 10.5 |
+| 3 | 0.0158 | 0.0214 | 10.4 |
+| 4 | 0.0200 | 0.0238 | 10.2 |
 
-The static terms were -0.113 mV and -0.079 % for D >= 0, +0.107 mV and -0.051 % for D < 0, the same
-in every part. The row is 0.1 %FS (0.8 mV). The first runs of the bench missed it in parts 3 and 4
-(0.106 and 0.111 %FS) because the input was read inside the sampling edge (`doc/failures.md`); the
-residue rows of every corner now read the input the same way.
+The static terms were -0.096 to -0.114 mV and -0.064 to -0.073 % for D >= 0, and +0.100 to +0.105 mV and
+-0.040 to -0.047 % for D < 0. The row is 0.1 %FS (0.8 mV). The first runs of the bench, on the whole
+stage, missed it in parts 3 and 4 (0.106 and 0.111 %FS) because the input was read inside the
+sampling edge (`doc/failures.md`); every residue now reads the input 1 ns before that edge.
 
 ## Running it
 
@@ -428,7 +597,8 @@ Run the unit tests and the whole sign-off run on every configuration (the test c
 | `make layout-plots` | `doc/layout_ota.png` and `doc/layout_caparray.png` |
 | `make trim-sweep` | one comparator's offset against its trim code at ss_cold, ss_hot and ff_cold, and `doc/trim_sweep.png` |
 | `make crossings` | each block's shortest bench at the crossings of the ranges |
-| `make offset-windup` | the staircase at ss_hot with a 4 mV OTA input offset, on a patched copy |
+| `make offset-windup` | the MDAC deck at ss_hot with a 4 mV OTA input offset, on a patched copy |
+| `make residue-mismatch` | the MDAC residue deck with the kit's mismatch at tt and ss_cold, part 1, two samples each, and a table of each run's error and offset (a recorded run, not in CI) |
 | `make datasheet-plots` | the datasheet's plots (residue with the model, offsets, loop gain, DNL, spectrum) from the last sign-off run of the stage |
 | `make bench BENCH=model CORNER=ss_hot` | the model bench: block runs at the corner, then 200 draws of the model |
 | `make calibration-run` | the whole calibration on transistors at tt, entered from conversion mode (a recorded run, not in CI) |
@@ -438,14 +608,15 @@ Run the unit tests and the whole sign-off run on every configuration (the test c
 
 | folder | holds |
 |---|---|
-| `circuit/` | one SPICE block a file, and the top |
+| `circuit/` | one SPICE block a file, the MDAC and the top |
 | `layout/` | one Magic script a drawn block, and the plot script |
 | `rtl/` | the logic in SystemVerilog: decoder, calibration engine and their top `stage_logic` |
 | `model/` | the real-number SystemVerilog model of the stage, its ideal 7-bit back end, and its benches (unit tests, model bench, agree bench) |
-| `benches/` | ngspice decks (the residue and sine decks share `stage_harness.sp`), and the Icarus benches of the logic under `benches/logic/` |
+| `benches/` | ngspice decks (the sine and calibration decks share `stage_harness.sp`, the residue, agree and offset wind-up decks `mdac_harness.sp` with their generated `*_forced.inc`), and the Icarus benches of the logic under `benches/logic/` |
 | `flow/` | the OpenROAD flow's configuration, constraints and script |
 | `crossings/` | the configuration and script of `make crossings` |
-| `mbark/` | Python: residue, DNL and SNDR measurement, trim search and sweep, the model and agree benches, decoder netlist writer and check, logic bench runner, datasheet plots |
+| `mismatch/` | the configuration of `make residue-mismatch`, which adds a sampled residue row to the stage's |
+| `mbark/` | Python: residue, sine, sampling-distortion, DNL and SNDR measurement, the forced-code generator, trim search and sweep, the model and agree benches, decoder netlist writer and check, logic bench runner, datasheet plots |
 | `signoff/` | the configurations, the locked limits copy and the open items |
 | `tests/` | unit tests, `cases/` written here, `fixtures/` typed from elsewhere, `faults/` planted patches |
 | `doc/` | the datasheet, design failures, the review table and the plots |

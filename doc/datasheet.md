@@ -14,7 +14,9 @@ extracted layouts, capacitance only, the rest from schematics with junction area
 loads), the real-number model (`model/`, with its parameters taken from block runs of those
 transistors at the same corner), or the routed logic. Unless a line says otherwise, the figures come
 from the clean-clone run of `.ci/run` (`make test`, which runs `signoff run` on every configuration)
-at commit 298f252.
+at commit 6455484. The residue rows judge the MDAC alone with the flash's decision forced at each
+code transition and at the redundancy's edges; the whole stage converts a -1 dBFS sine near Nyquist
+at every corner.
 
 ## Pins
 
@@ -76,31 +78,34 @@ before phi2 opens the feedback.
 
 ## Performance
 
-Minimum, typical (tt) and maximum over the four corners, from the clean-clone run at commit 298f252;
-the trim figures are over 8 fixed-seed mismatch samples at each corner, the residue figures over the
-four parts of the staircase at each corner, and the model figures over 200 seeded draws at each slow
-corner.
+Minimum, typical (tt) and maximum over the four corners, from the clean-clone run at commit 6455484.
+The trim and offset figures are over 8 fixed-seed mismatch samples at each corner, the residue
+figures over the four parts of the forced-code record at each corner, and the model figures over 200
+seeded draws at each slow corner.
 
 | quantity | limit | min | typ | max | unit | source |
 |---|---|---|---|---|---|---|
-| residue error beside each transition (`residue_error`) | <= 0.3 | 0.012 | 0.041 | 0.117 (ss_cold) | %FS | transistors |
-| bad conversions, staircase (`function`) | 0 | 0 | 0 | 0 | conversions | transistors |
-| bad conversions, -1 dBFS sine at 7/16 of the clock (`function_typical`) | 0 | - | 0 | - | conversions | transistors, tt only |
-| power, vdd and references (`power`) | <= 3.6 | - | 0.96 | - | mW | transistors, tt only |
+| residue error at the code transitions (`residue_error`) | <= 0.3 | 0.011 | 0.031 | 0.078 (ss_cold) | %FS | transistors, MDAC |
+| residue error at the redundancy's edges, residue +-vref (`residue_overrange`) | <= 0.3 | 0.001 | 0.041 | 0.153 (ss_cold) | %FS | transistors, MDAC |
+| residue of the whole stage against the array's sample (`array_residue_error`) | <= 0.3 | 0.056 | 0.056 | 0.147 (ss_cold) | %FS | transistors, whole stage |
+| bad conversions, -1 dBFS sine at 4.64 MHz (`function`, `function_typical`) | 0 | 0 | 0 | 0 | conversions | transistors, whole stage |
+| power, vdd and references (`power`) | <= 3.6 | - | 0.961 | - | mW | transistors, tt only |
 | DNL yield, +-0.75 LSB and no missing code (`dnl`) | >= 95 | 100 | - | 100 | % of 200 draws | model, ss_hot and ss_cold |
 | DNL yield, +-0.5 LSB (`dnl_stretch`) | >= 95 (stretch) | 100 | - | 100 | % of 200 draws | model, ss_hot and ss_cold |
 | worst DNL of any draw | - | 0.19 | - | 0.19 | LSB | model, ss_hot and ss_cold |
-| SNDR at -1 dBFS, 4.90 MHz, 10th lowest of 200 (`sndr`) | >= 56 | 59.17 (ss_hot) | - | 59.61 | dB | model, noise from .noise |
-| SNDR stretch (`sndr_stretch`) | >= 59 (stretch) | 59.17 (ss_hot) | - | 59.61 | dB | as above |
-| model against transistors beside the transitions (`agreement`) | <= 0.1 | 0.014 | 0.019 (part 3) | - | %FS | model and transistors, tt only (0.015 to 0.028 without the static terms) |
+| SNDR at -1 dBFS, 4.90 MHz, 10th lowest of 200 (`sndr`) | >= 56 | **52.53 (ss_cold), missed** | - | 58.01 (ss_hot) | dB | model with its sampling term, noise from .noise |
+| SNDR without the sampling term | - | 59.19 (ss_hot) | - | 59.61 | dB | model |
+| SNDR stretch (`sndr_stretch`) | >= 59 (stretch) | 52.53 (ss_cold) | - | 58.01 | dB | model, missed |
+| model against transistors at the code transitions (`agreement`) | <= 0.1 | 0.015 | 0.020 (part 4) | - | %FS | model and MDAC, tt only (0.021 to 0.031 without the static terms) |
 | OTA low-frequency gain (`ota_gain`) | >= 76 | 82.8 (ss_hot) | 86.9 | 90.3 | dB | transistors, OTA extracted |
+| OTA input offset, abs (`ota_offset`) | <= 2.5 | 0.03 | 2.00 | 2.06 (ff_cold) | mV | transistors, OTA extracted |
 | loop phase margin, differential (`ota_pm`) | >= 60 | 67.3 (ff_cold) | 69.6 | 73.6 | deg | transistors |
 | loop phase margin, common mode (`cmfb_pm`) | >= 45 | 71.8 (ff_cold) | 73.4 | 73.6 | deg | transistors |
 | feedback factor, 20 log(1/beta) (`feedback_factor`) | 17 to 22 | 19.8 | 20.1 | 20.3 | dB | transistors |
-| comparator offset, untrimmed (`comp_offset_untrimmed`) | - | 19.5 | 52.5 | 61.5 (ss_hot) | mV, worst of 14 | transistors, schematic |
+| comparator offset, untrimmed (`comp_offset_untrimmed`) | - | 19.5 | 34.5 | 61.5 (ss_hot) | mV, worst of 14 | transistors, schematic |
 | comparator offset after trim (`comp_offset_trimmed`) | <= 6 | 0.94 | 2.81 | 4.06 (ff_cold) | mV, worst of 14 | transistors, schematic |
 | bias start-up (`startup`) | <= 2 | 0 | 0 | 0.15 (ss_hot) | us | transistors, schematic |
-| select margin before phi2 (`select_margin`) | >= 0.3 | 1.09 (ss_cold) | 1.66 | 2.24 | ns | transistors |
+| select margin before phi2 (`select_margin`) | >= 0.3 | 1.15 (ff_cold) | 1.69 | 2.22 | ns | transistors, whole stage |
 | input TG on-resistance (`input_switch_ron`) | <= 2 | 0.16 | 0.29 | 1.81 (ss_cold) | kohm | schematic |
 | DAC TGs on-resistance (`dac_switch_ron`) | <= 5 | 0.96 | 1.22 | 3.82 (ss_cold) | kohm | schematic |
 | feedback TG on-resistance (`feedback_switch_ron`) | <= 5 | 0.20 | 0.37 | 2.23 (ss_cold) | kohm | schematic |
@@ -113,12 +118,63 @@ corner.
 | routed logic's violations (`flow_violations`) | 0 | - | 0 | - | violations | as above |
 
 "min" and "max" are the least and greatest figure of the corners; where a limit is a maximum, the
-worst is the max column, and where it is a minimum, the min column, with its corner named. The typical
-residue error is the worst of tt's four parts; "transistors" means the OTA and the array extracted.
+worst is the max column, and where it is a minimum, the min column, with its corner named. A typical
+figure of a split record is the worst of tt's parts or samples; "transistors" means the OTA and the
+array extracted. The sndr row at ss_cold is open (`signoff/pending`): the input switches are the
+next design step.
 
-The residue figures are without device mismatch, as the specification's rows are run. With the kit's
-mismatch the residue sits 2.3 to 4.4 mV low at every point (0.40 and 0.54 %FS in two samples at tt,
-part 1 of the staircase), over the 0.3 %FS limit; this is open (README, calibration).
+### Sampling distortion
+
+The sampling network alone (input TGs, array, top-plate switches, bias and clock generator as
+transistors; `signoff sim signoff/mbark_stage.toml sampling --corner C`), a -1 dBFS sine at
+4.6875 MHz, 32 coherent samples read on the top plates:
+
+| quantity | tt | ss_hot | ss_cold | ff_cold | unit |
+|---|---|---|---|---|---|
+| HD2 (`sampling_hd2`) | -123.9 | -116.6 | -118.0 | -137.0 | dBc |
+| HD3 (`sampling_hd3`) | -85.7 | -64.8 | -53.9 | -103.8 | dBc |
+| THD, HD2 to HD9 (`sampling_thd`) | -85.5 | -64.5 | -53.4 | -103.0 | dBc |
+| tracking time constant tau0 | 258 | 431 | 572 | 184 | ps |
+| its square term tau2 | -55 | -612 | -2147 | +7 | ps/V^2 |
+
+No limit is set yet; the harmonics are to be held at -70 dBc or below by the input switches. The
+model takes tau(v) = tau0 + tau2 v^2 (the linear term is below 0.04 ps/V) from the same deck at its
+corner: it moves the SNDR from 59.19 to 58.01 dB at ss_hot and from 59.61 to 52.53 dB at ss_cold.
+
+### Flash tracking
+
+The whole stage on the sine (`signoff sim signoff/mbark_stage.toml sine --corner C --at part=1`):
+each comparator's held input against the array's sample of the same conversion.
+
+| quantity | tt | ss_hot | ss_cold | ff_cold | unit |
+|---|---|---|---|---|---|
+| largest held-input error (`tracking_error`) | 8.56 | 7.33 | 30.95 | 7.83 | mV |
+| lag near zero crossings, + when the flash holds a later input (`tracking_lag`) | +365 | +361 | -3028 | +354 | ps |
+| lag times the steepest slope (`tracking_at_steepest`) | +3.79 | +3.75 | -31.46 | +3.68 | mV |
+| decision error near a threshold (`decision_error`) | 6.52 | 4.14 | 30.08 | 8.26 | mV |
+
+At ss_cold the flash holds an input 3 ns older than the array's sample, 31 mV at the sine's steepest
+slope and beyond the 25 mV that the redundancy allows, though no conversion of the run was bad. You
+should not count on the redundancy's full 25 mV near Nyquist at -40 C until the flash samples at the
+array's instant.
+
+### Offset
+
+The stage's own offset comes from the OTA, whose offset nothing stores yet. Referred to the stage's
+input it is Vos / (8 beta), with beta 0.099 (20.1 dB at tt, 19.8 to 20.3 dB over the corners):
+
+| quantity | tt | ss_hot | ss_cold | ff_cold | unit |
+|---|---|---|---|---|---|
+| OTA input offset sigma, 8 samples | 0.93 | 0.92 | 0.97 | 0.94 | mV |
+| OTA input offset, worst of 8 | 2.00 | 1.95 | 2.02 | 2.06 | mV |
+| stage offset referred to the input, sigma | 1.17 | 1.16 | 1.22 | 1.19 | mV |
+| stage offset referred to the input, worst of 8 | 2.5 | 2.5 | 2.6 | 2.6 | mV |
+| comparator tolerance left, 25 mV less the worst stage offset | 22.5 | 22.5 | 22.4 | 22.4 | mV |
+
+With the kit's mismatch the residue error reads 1.05 to 1.70 %FS at tt and ss_cold (`make
+residue-mismatch`, two samples each, part 1), against the residue_error limit of 0.3 %FS; with each
+run's mean offset taken out it is 0.055 to 0.090 %FS. The residue over mismatch is open until the
+offset is stored in the sampling phase.
 
 The model's parameters at its two corners, from its own block runs (`signoff sim
 signoff/mbark_stage.toml model --corner ss_hot`, and ss_cold):
@@ -131,6 +187,8 @@ signoff/mbark_stage.toml model --corner ss_hot`, and ss_cold):
 | top-plate parasitic | 267 fF | 242 fF | from 20 log(1/beta) of the loop network |
 | trim step | +1.83 mV | +1.30 mV | comparator 8 on the ladder, codes 48 and 80 |
 | input-referred noise of a conversion | 149 uV rms | 125 uV rms | .noise: sampled 96 / 83 uV, amplifier 914 / 746 uV at the output |
+| sampling time constant tau0, tau2 | 431 ps, -612 ps/V^2 | 572 ps, -2147 ps/V^2 | the sampling deck, fitted to its samples |
+| OTA offset sigma | 0.92 mV | 0.97 mV | the offset deck, 8 fixed-seed mismatch runs |
 | capacitor mismatch | 0.111 % | 0.111 % | the kit's cap_cmim model, 1 % / sqrt(81 um2) |
 
 ngspice has no periodic noise analysis and its devices are silent in transient, so the noise is an
@@ -153,10 +211,10 @@ All from the clock generator's schematic, in the same run.
 
 Drawn by `make datasheet-plots` (`mbark/datasheet_plots.py`) from the run above.
 
-Residue beside each of the 14 code transitions and at the ends of the range, at the four corners,
-against the ideal transfer (top), and its error (bottom, the 0.3 %FS limit dashed); the model at tt,
-given each point's decided code, drawn over it (x, top) with its difference from the transistors
-(x, bottom).
+Residue of the MDAC at each of the 14 code transitions, with both codes, and at the redundancy's
+edges, at the four corners, against the ideal transfer (top), and its error (bottom, the 0.3 %FS
+limit dashed); the model at tt, given each point's forced code, drawn over it (x, top) with its
+difference from the transistors (x, bottom).
 
 ![Residue](datasheet_residue.png)
 
@@ -176,7 +234,7 @@ Worst DNL of each of the 200 capacitor draws of the model at ss_hot and ss_cold 
 ![DNL](datasheet_dnl.png)
 
 Spectrum of the draw with the 10th lowest SNDR at ss_hot, a -1 dBFS sine at 4.90 MHz, 4096 points
-(model, with its noise).
+(model, with its noise and its sampling term, whose third harmonic folds to 4.70 MHz).
 
 ![Spectrum](datasheet_spectrum.png)
 

@@ -324,7 +324,7 @@ broke down everywhere rather than a fault of the supply itself. The attempts, ea
    which reproduced the CI run's failure at ss_cold part 1 with the inner node sets) converged in
    all 16 residue parts and both sine parts at their corners. This is the harness now.
 
-**CI over its time and CPU budget (C3, N1; open).** Symptom: the first cut's clean-clone CI took 36
+**CI over its time and CPU budget (C3, N1; met by the seventh attempt).** Symptom: the first cut's clean-clone CI took 36
 minutes on 8 cores and 205 CPU-minutes, at 43 s of CPU a conversion at tt and 72 s at ss_cold, with
 ss_cold unfinished. The budget is 30 minutes on 8 cores, 150 CPU-minutes, 25 s a conversion at the
 slowest corner and 20 minutes at most for any one run. Cause: about 2,400 PSP transistors evaluated
@@ -362,6 +362,11 @@ slowest corner and 20 minutes at most for any one run. Cause: about 2,400 PSP tr
    comparators (924) are half of the stage's PSP devices, and both are needed as transistors in a
    whole-stage run. The agree bench (four parts of 13 conversions at tt) adds about 52 CPU-minutes
    to CI against the plan's 15.
+7. The residue and agreement rows judge the MDAC alone with the flash's decision forced, at 10 to
+   12 s of CPU a conversion against 44 to 46 s for the whole stage, which now converts only the
+   sine (five parts). The clean-clone CI run at commit 6455484 took 19 minutes 51 seconds and
+   116.7 CPU-minutes on 8 cores, within the budget; the sine takes 34 CPU-minutes, the residue 26,
+   the trim runs 24 and the agree bench 8 (README, simulation time).
 
 **Trimmed offset above 6 mV at ss_cold (fixed by the 7-bit trim).** Symptom: 14.4 mV in sample 7 at
 ss_cold, 2 of the 32 runs above 6 mV (the trim bench of the whole run; 4.1 mV at tt, 3.9 at ss_hot,
