@@ -452,7 +452,9 @@ same CI by its working folder:
 The earlier clean-clone runs, which ran the residue and agreement rows on the whole stage, took 44
 to 53 minutes and 297 to 320 CPU-minutes (commits 298f252 to 5ac102e). A first run of this check, at
 commit ac07f18, took 22 minutes and 131 CPU-minutes, with one residue part at ss_cold stopped at its
-operating point (`doc/failures.md`).
+operating point (`doc/failures.md`). A repeat at commit a05d0be (documents and plots only after
+6455484), the same way but without the wrappers, took 18 minutes 50 seconds and 110.3 CPU-minutes,
+with the same verdicts and figures, which moved in their fifth significant digit at most.
 
 ### Logic timing
 
