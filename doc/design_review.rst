@@ -185,8 +185,8 @@ Severity is *blocking* where a binding row or the stage's function fails without
        record differ by at most 0.107 mV in a part's first judged conversion (part 4; 0.076,
        0.064 and 0.012 mV in parts 2, 3 and 1) and by at most 0.029 mV after it (README,
        start-up). The review's other way out, a first judged conversion within 0.1 mV of a long
-       warm-up, is missed by 7 uV in part 4; the preset is the fix taken. From a cold start
-       without the preset the first cut needed about seven conversions.
+       warm-up, is missed by 7 uV in part 4; the preset is the fix taken. When you may use
+       the residue after power-up: README, start-up.
    * - N1
      - At 43 to 72 s a conversion the CPU budget cannot close.
      - blocking

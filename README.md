@@ -42,10 +42,11 @@ Engineers of Korea, 2000, in Korean), section IV and its Table 2.
 ## Start-up and operation
 
 After power-up the bias block starts itself (within 2 us at every corner, the `startup` row), and
-the OTA's switched-capacitor CMFB then settles over the first conversions: from a cold start its
-output common mode took about seven conversions to come within 5 mV of 0.6 V (first cut, one run of 7
-conversions at tt). Give the stage at least that many clocks before you use its residue. The decks
-preset the CMFB's stored charge at start-up instead (`bpreset` in `benches/stage_harness.sp` and
+the OTA's current and output common mode then settle over the first microseconds. After a fast
+supply ramp at ss_cold the residue still fails its limit seven conversions later, so use the residue
+only after the power-up calibration has raised cal_done. In operation the output common mode sits at
+0.595 to 0.733 V, depending on the corner (`residue_output_cm`), not at vcm. The decks preset the
+CMFB's stored charge at start-up instead (`bpreset` in `benches/stage_harness.sp` and
 `benches/mdac_harness.sp`), so every record needs one warm-up conversion. How close that comes to a
 long warm-up was measured on the first cut's whole-stage staircase: at tt, the residue errors of its
 four parts in the clean-clone CI run at commit 9879b3f differed from those of the same inputs in one
@@ -70,7 +71,7 @@ code at clk's rise.
 | trimK_0 .. trimK_6 | in | trim code of comparator K (64 for none), from the calibration engine |
 | calK | in | ties comparator K's inputs to its own taps for the trim search |
 | code0 .. code3 | out | the stage code L = 0..14, registered at clk's rise |
-| voutp, voutn | out | residue 8 vin - (L - 7) vref |
+| voutp, voutn | out | residue 8 vin - (L - 7) vref, into the next stage's 4 unit capacitors a side |
 | phi2e, phi2eb | out | the next stage's sampling clock and its complement |
 | vdd, vss | supply | 1.08 to 1.32 V |
 

@@ -50,20 +50,25 @@ K's inputs to its own taps).
 | vref = vrefp - vrefn | - | 0.4 | - | V |
 | source impedance of the input (bench) | - | 50 | - | ohm a side |
 | impedance of each reference pin (bench) | - | 25 | - | ohm |
+| load of each output (bench): the next stage's sampling network, bottom-plate sampled on phi2e | - | 4 x 123 | - | fF |
+| output common mode (`residue_output_cm`) | 0.595 | - | 0.733 | V |
+
+The rows hold for this load. A heavier load lowers the loop's phase margin: at 1 pF a side it falls
+below 60 degrees at the fast corner at 1.32 V and 85 C.
 
 The corners of the runs below are tt (1.2 V, 27 C), ss_hot (ss, 1.08 V, 85 C, slow passives),
 ss_cold (ss, 1.08 V, -40 C, slow passives) and ff_cold (ff, 1.32 V, -40 C, fast passives).
 
 ## Modes and start-up
 
-After power-up the bias block starts itself within 0.15 us at every corner. The OTA's
-switched-capacitor CMFB has no DC state, so from a cold start its output common mode takes about
-seven conversions to come within 5 mV of 0.6 V: give the stage that many clocks before you use its
-residue. Then raise cal_start: the engine trims comparators 1 to 14 in turn, eight clocks each, and
-raises cal_done 115 clocks (11.5 us) after cal_start's rise. During a calibration the comparator
-under trim has its inputs tied to its own ladder taps (calK high), so the codes of those clocks are
-not valid. A new rise of cal_start calibrates again from scratch; rst_n low aborts it and returns
-every trim to code 64.
+After power-up the bias core's current settles within 0.15 us at every corner (`startup`). The
+OTA's current and output common mode take longer: after a fast supply ramp at ss_cold the residue
+still fails its limit seven conversions later, so use the residue only after the calibration. Raise
+cal_start: the engine trims comparators 1 to 14 in turn, eight clocks each, and raises cal_done 115
+clocks (11.5 us) after cal_start's rise. During a calibration the comparator under trim has its
+inputs tied to its own ladder taps (calK high), so the codes of those clocks are not valid. A new
+rise of cal_start calibrates again from scratch; rst_n low aborts it and returns every trim to
+code 64.
 
 The whole calibration has run once on transistors at tt (`make calibration-run`): the engine in
 Icarus inside ngspice drove the fourteen transistor comparators, the ladder and the clock generator,
