@@ -455,7 +455,9 @@ to 53 minutes and 297 to 320 CPU-minutes (commits 298f252 to 5ac102e). A first r
 commit ac07f18, took 22 minutes and 131 CPU-minutes, with one residue part at ss_cold stopped at its
 operating point (`doc/failures.md`). A repeat at commit a05d0be (documents and plots only after
 6455484), the same way but without the wrappers, took 18 minutes 50 seconds and 110.3 CPU-minutes,
-with the same verdicts and figures, which moved in their fifth significant digit at most.
+with the same verdicts and figures, which moved in their fifth significant digit at most. The latest,
+at commit 02fa469 (documents only), took 20 minutes 45 seconds and 121.3 CPU-minutes, the same way,
+with the same verdicts; of its figures, sndr and residue_output_cm were compared and had not moved.
 
 ### Logic timing
 
